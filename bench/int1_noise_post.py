@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# int1_noise_post.py     Chopped input noise of the first integrator
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure import RATE, MeasureError, chopped_output_density, read_ascii_raw
+
+AT = 20e3
+
+# Path A toggles every second period and B and C every fourth, so their
+# square waves run at fs/4 and fs/8.
+PATHS = {"xpa": RATE / 4, "xpb": RATE / 8, "xpc": RATE / 8}
+
+def device_total(name):
+    """Name of the device whose total noise the vector holds, or None for a part or a sum."""
+    if not name.startswith("onoise") or name == "onoise_spectrum":
+        return None
+    if re.search(r"_(1overf|thermal)$", name):
+        return None
+    if re.search(r"\.msky130_fd_pr__\w+\.\w+$", name):
+        return None
+    return name
+
+
+def chopping_of(device):
+    match = re.search(r"(?:^|\.)xint1\.xota\.(xp[abc])\.", device)
+    return PATHS[match.group(1)] if match else None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    table = read_ascii_raw(os.path.join(folder, "int1_noise.raw"))
+    frequency = table["frequency"]
+    log_frequency = np.log(frequency)
+
+    def at_20k(values):
+        return float(np.exp(np.interp(np.log(AT), log_frequency, np.log(values))))
+
+    gain_squared = (at_20k(table["onoise_spectrum"]) / at_20k(table["inoise_spectrum"])) ** 2
+
+    plain = chopped = untranslated = 0.0
+    devices = paths = 0
+    for name, density in table.items():
+        device = device_total(name)
+        if device is None or not np.any(density > 0):
+            continue
+        devices += 1
+        untranslated += at_20k(density) ** 2
+        chop = chopping_of(device)
+        if chop is None:
+            plain += at_20k(density) ** 2
+            continue
+        thermal = table.get(device + ".id")
+        if thermal is None:
+            raise MeasureError(f"{device}: chopped, but no channel noise to trace its gain")
+        if not np.all(thermal > 0):
+            # A switch held off carries no channel noise and adds nothing.
+            plain += at_20k(density) ** 2
+            continue
+        paths += 1
+        chopped += chopped_output_density(frequency, density, thermal, chop, AT)
+    if devices == 0:
+        raise MeasureError("no device noise in the raw file")
+    if paths == 0:
+        raise MeasureError("no device of the chopped paths found")
+
+    total = at_20k(table["onoise_spectrum"]) ** 2
+    if abs(untranslated / total - 1) > 0.05:
+        raise MeasureError(
+            f"device noise adds to {np.sqrt(untranslated) * 1e9:.2f} nV/rtHz at the output, "
+            f"ngspice's total is {np.sqrt(total) * 1e9:.2f}"
+        )
+
+    print(f"vn_20k_nv = {np.sqrt((plain + chopped) / gain_squared) * 1e9:.3f}")
+    print(f"vn_20k_paths_nv = {np.sqrt(chopped / gain_squared) * 1e9:.3f}")
+    print(f"vn_20k_unchopped_nv = {np.sqrt(total / gain_squared) * 1e9:.3f}")
+    print(f"chopped_devices = {paths}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"int1_noise_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,166 @@
+quantizer thresholds and decision time with the DAC as load
+* ----------------------------------------------------------------------------
+* quant.sp     Quantizer thresholds and comparator decision time
+* ----------------------------------------------------------------------------
+
+.param ts    = 31.25n
+.param vcm   = {vdd/2}
+.param od    = 2m
+.param src0  = -0.2369
+.param src1  = 0
+.param src2  = 0.2369
+.param sel   = 1
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+Vddq   vddq   0     {vdd}
+Vddd   vddd   0     {vdd}
+Vrp    vrp    0     {vrefp}
+Vrn    vrn    0     {vrefn}
+Rrp    vrp    vrefp 10
+Rrn    vrn    vrefn 10
+Vpda   pda    0     0
+
+* ----------------------------------------------------------------------------
+* Clocks
+* ----------------------------------------------------------------------------
+Vclkq  clkq   0     pulse(0 {vdd} 0     0.2n 0.2n {ts/2-0.2n} {ts})
+Vclkr  clkr   0     pulse(0 {vdd} 3.75n 0.2n 0.2n {ts/2-0.2n} {ts})
+
+* ----------------------------------------------------------------------------
+* Differential input
+* ----------------------------------------------------------------------------
+* The ramp is slow only across the three nominal thresholds, with 100
+* clocks over 32 mV at each, and steps quickly between them.
+Vramp  ramp   0     pwl(0 -0.253 {10*ts} -0.253 {110*ts} -0.221 {120*ts} -0.016
++                       {220*ts} 0.016 {230*ts} 0.221 {330*ts} 0.253)
+
+* Pairs of clocks at each source-referred threshold plus and minus the
+* overdrive, with every change made during the reset phase.
+Vstep  step   0     pwl(0 {src0-od}
++  {0*ts+17n}  {src0-od} {0*ts+18n}  {src0+od} {1*ts+17n}  {src0+od} {1*ts+18n}  {src0-od}
++  {2*ts+17n}  {src0-od} {2*ts+18n}  {src0+od} {3*ts+17n}  {src0+od} {3*ts+18n}  {src0-od}
++  {4*ts+17n}  {src0-od} {4*ts+18n}  {src1-od}
++  {5*ts+17n}  {src1-od} {5*ts+18n}  {src1+od} {6*ts+17n}  {src1+od} {6*ts+18n}  {src1-od}
++  {7*ts+17n}  {src1-od} {7*ts+18n}  {src1+od} {8*ts+17n}  {src1+od} {8*ts+18n}  {src1-od}
++  {9*ts+17n}  {src1-od} {9*ts+18n}  {src2-od}
++  {10*ts+17n} {src2-od} {10*ts+18n} {src2+od} {11*ts+17n} {src2+od} {11*ts+18n} {src2-od}
++  {12*ts+17n} {src2-od} {12*ts+18n} {src2+od} {13*ts+17n} {src2+od} {13*ts+18n} {src2-od})
+
+Vsel   sel    0     {sel}
+Bsp    sp     0     v = {vcm} + 0.5*(v(sel)*v(ramp) + (1-v(sel))*v(step))
+Bsn    sn     0     v = {vcm} - 0.5*(v(sel)*v(ramp) + (1-v(sel))*v(step))
+Rsp    sp     inp   500
+Rsn    sn     inn   500
+
+* ----------------------------------------------------------------------------
+* Quantizer and DAC
+* ----------------------------------------------------------------------------
+Xq     inp inn clkq clkr vrefp vrefn pda d0 d1 d2 db0 db1 db2 vddq 0  tatchop_quant
+Xd     d0 d1 d2 db0 db1 db2 vgp vgn vrefp vrefn pda vddd 0          tatchop_dac
+Vvg    vg     0     0.5
+Rvgp   vg     vgp   300
+Rvgn   vg     vgn   300
+
+* start every latch in a defined state to avoid a metastable operating point
+.nodeset v(xq.q0)=0 v(xq.qb0)=1.5 v(xq.m0)=0 v(xq.mb0)=1.5 v(xq.v0)=1.5 v(xq.vb0)=0
+.nodeset v(xq.q1)=0 v(xq.qb1)=1.5 v(xq.m1)=0 v(xq.mb1)=1.5 v(xq.v1)=1.5 v(xq.vb1)=0
+.nodeset v(xq.q2)=0 v(xq.qb2)=1.5 v(xq.m2)=0 v(xq.mb2)=1.5 v(xq.v2)=1.5 v(xq.vb2)=0
+
+* kit buffer inputs on d
+Cd0    d0     0     5f
+Cd1    d1     0     5f
+Cd2    d2     0     5f
+
+.control
+save v(vddq) v(vrefp) v(vrefn) v(inp) v(inn) v(sp) v(sn) v(clkq) v(d0) v(d1) v(d2) v(xq.q0) v(xq.q1) v(xq.q2)
+save i(vddq) i(vddd) i(vrp)
+let tsv = 31.25e-9
+
+* ----------------------------------------------------------------------------
+* Thresholds from the slow ramp
+* ----------------------------------------------------------------------------
+tran 0.1n 10.47u
+let vh   = v(vddq)[0]/2
+let vdif = v(inp) - v(inn)
+let vsrc = v(sp) - v(sn)
+let thr  = vector(3)
+let srcv = vector(3)
+let gain = vector(3)
+let k = 0
+while k < 3
+  let tcr = 0
+  meas tran tcr when v(d$&k)=$&vh rise=1
+  let n   = floor((tcr - 1e-9)/tsv)
+  let ta  = (n - 1)*tsv + 0.1e-9
+  let tb  = n*tsv + 0.1e-9
+  let tc  = (n - 20)*tsv + 0.1e-9
+  meas tran va find vdif at=$&ta
+  meas tran vb find vdif at=$&tb
+  meas tran vc find vdif at=$&tc
+  meas tran sa find vsrc at=$&ta
+  meas tran sb find vsrc at=$&tb
+  meas tran sc find vsrc at=$&tc
+  let thr[k]  = (va + vb)/2
+  let srcv[k] = (sa + sb)/2
+  let gain[k] = (vb - vc)/(sb - sc)
+  let k = k + 1
+end
+let vrd    = v(vrefp) - v(vrefn)
+meas tran vref avg vrd from=$&tb
+let thlo   = thr[0]*1000
+let thmid  = thr[1]*1000
+let thhi   = thr[2]*1000
+let nom    = 0.23333*vref
+let e0     = abs(thr[0] + nom)
+let e1     = abs(thr[1])
+let e2     = abs(thr[2] - nom)
+let thmax  = e0
+if e1 > thmax
+  let thmax = e1
+end
+if e2 > thmax
+  let thmax = e2
+end
+let therr  = thmax/nom*100
+let iq     = -mean(i(vddq))*1e6
+let id     = -mean(i(vddd))*1e6
+let ir     = -mean(i(vrp))*1e6
+echo "th_lo_mv = $&thlo"
+echo "th_mid_mv = $&thmid"
+echo "th_hi_mv = $&thhi"
+echo "th_err_pct = $&therr"
+echo "idd_quant_ua = $&iq"
+echo "idd_dac_ua = $&id"
+echo "irefp_ua = $&ir"
+
+* ----------------------------------------------------------------------------
+* Decision time with 2 mV of overdrive
+* ----------------------------------------------------------------------------
+let odsrc = 2e-3/gain[1]
+let s0    = srcv[0]
+let s1    = srcv[1]
+let s2    = srcv[2]
+alterparam src0 = $&s0
+alterparam src1 = $&s1
+alterparam src2 = $&s2
+alterparam od   = $&odsrc
+alterparam sel  = 0
+reset
+tran 0.1n 0.47u
+let vh    = v(vddq)[0]/2
+let tdmax = 0
+foreach n 1 2 3 4 6 7 8 9 11 12 13 14
+  let k  = floor($n/5)
+  let t0 = $n*tsv + 0.1e-9
+  let tq = 0
+  meas tran tq when v(xq.q$&k)=$&vh cross=1 from=$&t0
+  let td = (tq - t0)*1e9
+  if td > tdmax
+    let tdmax = td
+  end
+end
+echo "t_decide_ns = $&tdmax"
+.endc
+.end

@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# stab_post.py     Phase margins from the written loop gains
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+from measure import MeasureError, phase_margin_deg, read_named_columns
+
+LOOPS = {"loop_diff.txt": "pm_deg", "loop_cm.txt": "cmfb_pm_deg"}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for file, figure in LOOPS.items():
+        table = read_named_columns(os.path.join(folder, file), scale="frequency")
+        gain = table["loop_re"] + 1j * table["loop_im"]
+        print(f"{figure} = {phase_margin_deg(table['frequency'], gain):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"stab_post: {error}", file=sys.stderr)
+        sys.exit(1)

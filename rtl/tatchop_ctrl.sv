@@ -1,0 +1,110 @@
+// ----------------------------------------------------------------------------
+// tatchop_ctrl.sv     Chopper clocks, wake-up and output code
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tatchop_ctrl #(
+    parameter int WAKE_CYCLES = 80
+) (
+    input  logic       clkd,
+    input  logic       pd,
+    input  logic [2:0] d,
+    output logic       pda,
+    output logic       run,
+    output logic       chop_a,
+    output logic       chop_b,
+    output logic       chop_c,
+    output logic [1:0] code,
+    output logic       ready
+);
+
+    typedef enum logic [1:0] {
+        SLEEP = 2'b00,
+        WAKE  = 2'b01,
+        RUN   = 2'b10
+    } state_t;
+
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
+
+    state_t                state;
+    logic                  pd_meta;
+    logic [COUNT_BITS-1:0] wake_count;
+    logic [1:0]            phase;
+
+    // Every register runs on the falling edge of clk, half a period away from
+    // the DAC update, and pd sets or clears all of them at once.
+
+    // pd synchroniser and pda
+    always_ff @(negedge clkd or posedge pd) begin
+        if (pd) begin
+            pd_meta <= 1'b1;
+            pda     <= 1'b1;
+        end else begin
+            pd_meta <= 1'b0;
+            pda     <= pd_meta;
+        end
+    end
+
+    // state and wake count
+    always_ff @(negedge clkd or posedge pd) begin
+        if (pd) begin
+            state      <= SLEEP;
+            wake_count <= '0;
+        end else begin
+            case (state)
+                SLEEP: begin
+                    wake_count <= '0;
+                    if (!pda)
+                        state <= WAKE;
+                end
+                WAKE: begin
+                    wake_count <= wake_count + 1'b1;
+                    if (wake_count == COUNT_BITS'(WAKE_CYCLES - 1))
+                        state <= RUN;
+                end
+                RUN:
+                    state <= RUN;
+                default:
+                    state <= SLEEP;
+            endcase
+        end
+    end
+
+    // chopping sequence
+    // Period n after run rises holds exactly one edge: A when n is even,
+    // B when n mod 4 = 1, C when n mod 4 = 3.
+    always_ff @(negedge clkd or posedge pd) begin
+        if (pd) begin
+            run    <= 1'b0;
+            phase  <= 2'b00;
+            chop_a <= 1'b0;
+            chop_b <= 1'b0;
+            chop_c <= 1'b0;
+        end else begin
+            run <= (state == RUN);
+            if (run) begin
+                phase <= phase + 2'd1;
+                case (phase)
+                    2'd1:    chop_b <= ~chop_b;
+                    2'd3:    chop_c <= ~chop_c;
+                    default: chop_a <= ~chop_a;
+                endcase
+            end
+        end
+    end
+
+    // output code
+    // The first decision is retimed one rising edge after run, so ready
+    // follows run by one period.
+    always_ff @(negedge clkd or posedge pd) begin
+        if (pd) begin
+            code  <= 2'b00;
+            ready <= 1'b0;
+        end else if (run) begin
+            code  <= 2'(d[0]) + 2'(d[1]) + 2'(d[2]);
+            ready <= 1'b1;
+        end
+    end
+
+endmodule
