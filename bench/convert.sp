@@ -31,9 +31,10 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cready ready 0 5f
 
+.options klu bypass=1
 .control
 save v(code1) v(code0) v(ready) i(vdd) i(vrefp) i(vrefn)
-tran 0.5n 35.2u
+tran 0.5n 35.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(code1) v(code0) v(ready) i(vdd) i(vrefp) i(vrefn)

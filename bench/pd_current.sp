@@ -37,9 +37,10 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cready ready 0 5f
 
+.options klu bypass=1
 .control
 save i(vdd) i(vrefp) i(vrefn)
-tran 0.5n 3u
+tran 0.5n 3u 0 2n
 meas tran ivdd avg i(vdd) from=1u to=3u
 meas tran irefp avg i(vrefp) from=1u to=3u
 let ipd = -ivdd * 1e6

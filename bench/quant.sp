@@ -36,18 +36,19 @@ Vclkr  clkr   0     pulse(0 {vdd} 3.75n 0.2n 0.2n {ts/2-0.2n} {ts})
 Vramp  ramp   0     pwl(0 -0.253 {10*ts} -0.253 {110*ts} -0.221 {120*ts} -0.016
 +                       {220*ts} 0.016 {230*ts} 0.221 {330*ts} 0.253)
 
-* Pairs of clocks at each source-referred threshold plus and minus the
-* overdrive, with every change made during the reset phase.
+* Four clocks at each source-referred threshold, alternately above and
+* below it by the overdrive, with every change made in the reset phase.
+* The first six clocks are left for start-up, which takes about five.
 Vstep  step   0     pwl(0 {src0-od}
-+  {0*ts+17n}  {src0-od} {0*ts+18n}  {src0+od} {1*ts+17n}  {src0+od} {1*ts+18n}  {src0-od}
-+  {2*ts+17n}  {src0-od} {2*ts+18n}  {src0+od} {3*ts+17n}  {src0+od} {3*ts+18n}  {src0-od}
-+  {4*ts+17n}  {src0-od} {4*ts+18n}  {src1-od}
-+  {5*ts+17n}  {src1-od} {5*ts+18n}  {src1+od} {6*ts+17n}  {src1+od} {6*ts+18n}  {src1-od}
-+  {7*ts+17n}  {src1-od} {7*ts+18n}  {src1+od} {8*ts+17n}  {src1+od} {8*ts+18n}  {src1-od}
-+  {9*ts+17n}  {src1-od} {9*ts+18n}  {src2-od}
-+  {10*ts+17n} {src2-od} {10*ts+18n} {src2+od} {11*ts+17n} {src2+od} {11*ts+18n} {src2-od}
-+  {12*ts+17n} {src2-od} {12*ts+18n} {src2+od} {13*ts+17n} {src2+od} {13*ts+18n} {src2-od})
++  {6*ts+17n} {src0-od} {6*ts+18n} {src0+od}  {7*ts+17n} {src0+od} {7*ts+18n} {src0-od}
++  {8*ts+17n} {src0-od} {8*ts+18n} {src0+od}  {9*ts+17n} {src0+od} {9*ts+18n} {src0-od}
++  {10*ts+17n} {src0-od} {10*ts+18n} {src1-od}  {11*ts+17n} {src1-od} {11*ts+18n} {src1+od}
++  {12*ts+17n} {src1+od} {12*ts+18n} {src1-od}  {13*ts+17n} {src1-od} {13*ts+18n} {src1+od}
++  {14*ts+17n} {src1+od} {14*ts+18n} {src1-od}  {15*ts+17n} {src1-od} {15*ts+18n} {src2-od}
++  {16*ts+17n} {src2-od} {16*ts+18n} {src2+od}  {17*ts+17n} {src2+od} {17*ts+18n} {src2-od}
++  {18*ts+17n} {src2-od} {18*ts+18n} {src2+od}  {19*ts+17n} {src2+od} {19*ts+18n} {src2-od})
 
+* sel picks the ramp (1) or the steps (0)
 Vsel   sel    0     {sel}
 Bsp    sp     0     v = {vcm} + 0.5*(v(sel)*v(ramp) + (1-v(sel))*v(step))
 Bsn    sn     0     v = {vcm} - 0.5*(v(sel)*v(ramp) + (1-v(sel))*v(step))
@@ -148,13 +149,14 @@ alterparam src2 = $&s2
 alterparam od   = $&odsrc
 alterparam sel  = 0
 reset
-tran 0.1n 0.47u
+tran 0.1n 0.66u
 let vh    = v(vddq)[0]/2
 let tdmax = 0
-foreach n 1 2 3 4 6 7 8 9 11 12 13 14
-  let k  = floor($n/5)
+* a missed decision leaves tq at 1 s and fails the figure
+foreach n 7 8 9 10 12 13 14 15 17 18 19 20
+  let k  = floor(($n - 6)/5)
   let t0 = $n*tsv + 0.1e-9
-  let tq = 0
+  let tq = 1
   meas tran tq when v(xq.q$&k)=$&vh cross=1 from=$&t0
   let td = (tq - t0)*1e9
   if td > tdmax

@@ -31,16 +31,17 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cready ready 0 5f
 
-* Ready rises near 2.75 us at tt, so the first run ends with the first
-* converting period and the second 50 periods later.
+* Ready rises near 2.75 us at tt, so the run ends 50 converting periods later.
+* A second transient in one deck is not possible, because the controller's
+* Icarus simulation can run once only.
+.options klu bypass=1
 .control
 save v(ready)
-tran 0.5n 2.9u
-meas tran tready when v(ready)=0.9 rise=1
+tran 0.5n 4.4625u 0 2n
 rusage trantime
-tran 0.5n 4.4625u
-rusage trantime
-echo "ready_us = $&tready"
+set wr_singlescale
+set wr_vecnames
+wrdata time50.txt v(ready)
 .endc
 
 .end

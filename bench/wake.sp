@@ -30,9 +30,10 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cready ready 0 5f
 
+.options klu bypass=1
 .control
 save v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n)
-tran 0.5n 5u
+tran 0.5n 5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n)

@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * Input gate
 * ----------------------------------------------------------------------------
-* The pd PMOS sits at the supply end of the stack, so a running clk only
-* moves charge between clkn and the inner node while pd is high.
+* The pd PMOS sits at the supply end of the stack. While pd is high a
+* running clk only moves charge between clkn and the inner node.
 Xin1   clkn  clk   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xin2   clkn  pd    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xip1   gi    pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -20,7 +20,7 @@ Xip2   clkn  clk   gi    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=
 * Enable latch
 * ----------------------------------------------------------------------------
 * Cleared at once by pd and set only while clk is low, so the first
-* pulse after power-down is always whole.
+* pulse after power-down is always whole. Minimum size, off the clock path.
 Xe1n1  en    pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xe1n2  en    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xe1p1  ea    pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
@@ -33,6 +33,7 @@ Xe2p2  enb   en    eb    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=
 * ----------------------------------------------------------------------------
 * Run latch, open while clk is low
 * ----------------------------------------------------------------------------
+* minimum-size NAND latch
 Xr0n   runb  run   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xr0p   runb  run   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xr1n1  rs    run   ra    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
@@ -55,6 +56,7 @@ Xr4p2  rlb   rl    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=
 * ----------------------------------------------------------------------------
 * Controller clock
 * ----------------------------------------------------------------------------
+* NOR and two inverters, sized for a few tens of fF
 Xd1n1  gd    clkn  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xd1n2  gd    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xd1p1  da    enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -67,6 +69,7 @@ Xd3p   clkd  gdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=
 * ----------------------------------------------------------------------------
 * Comparator clock
 * ----------------------------------------------------------------------------
+* 6/12 output inverter for 100 fF with edges near 0.1 ns
 Xq1n1  gq    clkn  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xq1n2  gq    enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xq1n3  gq    rlb   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
@@ -81,21 +84,23 @@ Xq3p   clkq  gqb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48  as=
 * ----------------------------------------------------------------------------
 * Retiming clock
 * ----------------------------------------------------------------------------
-* The RC node falls from vdd and is sensed by an inverter skewed towards a
-* low threshold that follows the NMOS Vth. The threshold rises at ss and
-* falls at ff, which offsets most of the RC spread between corners.
-Xt1n   tdr   gd    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
-Xt1p   tdr   gd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
-Xtr    tdr   tc    vss   sky130_fd_pr__res_high_po_0p35 l=RDL
-Xtc    tc    vss   sky130_fd_pr__cap_mim_m3_1 w=CDW l=CDW
-Xt2n   tsn   tc    vss   vss  sky130_fd_pr__nfet_01v8 w=TNW  l=0.15 ad=TNA as=TNA pd=TNP ps=TNP
-Xt2p   tsn   tc    vdd   vdd  sky130_fd_pr__pfet_01v8 w=TPW  l=TPL  ad=TPA as=TPA pd=TPP ps=TPP
-Xt3n1  trb   tsn   tb    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xt3n2  tb    en    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xt3p1  trb   tsn   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xt3p2  trb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xt4n   clkr  trb   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
-Xt4p   clkr  trb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
+* The RC node rises from ground into an inverter with a strong PMOS. Its
+* threshold moves down at ss and up at ff, against the RC spread, so the
+* clkr delay stays between 3.2 ns and 4.5 ns at every corner.
+Xt1n   tdr   gdb   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
+Xt1p   tdr   gdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
+Xtr    tdr   tc    vss   sky130_fd_pr__res_high_po_0p35 l=16
+Xtc    tc    vss   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xt2n   tsn   tc    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
+Xt2p   tsn   tc    vdd   vdd  sky130_fd_pr__pfet_01v8 w=80   l=0.15 ad=23.2  as=23.2  pd=161.16 ps=161.16
+Xt3n1  trr   tsn   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xt3n2  trr   enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xt3p1  ta    enb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
+Xt3p2  trr   tsn   ta    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
+Xt4n   trb   trr   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xt4p   trb   trr   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
+Xt5n   clkr  trb   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
+Xt5p   clkr  trb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -118,6 +123,8 @@ Cw_gqb   gqb   vss 2f
 Cw_tdr   tdr   vss 2f
 Cw_tc    tc    vss 3f
 Cw_tsn   tsn   vss 2f
+Cw_ta    ta    vss 1f
+Cw_trr   trr   vss 2f
 Cw_trb   trb   vss 2f
 
 .ends tatchop_clkbuf

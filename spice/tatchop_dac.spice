@@ -9,17 +9,18 @@
 * ----------------------------------------------------------------------------
 * Power-down inverter
 * ----------------------------------------------------------------------------
+* minimum size, static
 Xpdn  pdab pda vss vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Xpdp  pdab pda vdd vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-* Every select has a NAND into the PMOS gates and an inverter into the NMOS
-* gates. The d and db paths are identical, so both edges of an element are
-* driven alike and each transition breaks before it makes.
+* Each select is a NAND with pdab, a small inverter into the NMOS gates and
+* a 12/36 inverter into the 300 um PMOS gates. The d and db paths are
+* identical, so the rising and falling edges of an element match.
 
-* element 0, d0 selects vrefn on the p side
+* element 0
 Xa0n1 x0  d0   a0 vss   sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 Xa0n2 a0  pdab vss vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 Xa0p1 x0  d0   vdd vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -76,9 +77,11 @@ Xg2p  tb2 t2  vdd vdd  sky130_fd_pr__pfet_01v8 w=36  l=0.15 ad=10.44 as=10.44 pd
 * ----------------------------------------------------------------------------
 * Reference switches
 * ----------------------------------------------------------------------------
-* The vrefp gates carry a 200 um PMOS because its gate sees only 1.0 V of
-* drive whatever the supply, and the NMOS beside it is nearly off at ss.
-* The vrefn switches are plain NMOS with the full supply on their gates.
+* The vrefp switch is a 300 um low-Vt PMOS in its own well tied to vrefp,
+* because its gate drive is only 1.0 V at any supply and the NMOS beside it
+* is nearly off at ss. The vrefn switches are NMOS with full gate drive.
+* Ron stays under 37 ohm at every corner. With d high the p side goes to
+* vrefn and the n side to vrefp.
 
 * element 0
 Xk0pn up0 s0  vrefn vss  sky130_fd_pr__nfet_01v8 w=30  l=0.15 ad=8.7  as=8.7  pd=61.16  ps=61.16
@@ -107,7 +110,7 @@ Xm2nn un2 t2  vrefn vss  sky130_fd_pr__nfet_01v8 w=30  l=0.15 ad=8.7  as=8.7  pd
 * ----------------------------------------------------------------------------
 * Unit resistors
 * ----------------------------------------------------------------------------
-* 5.73 um by 263.3 um, 15 kohm with both heads
+* one 5.73 um strip each, 15 kohm with both heads
 Xr0p vgp up0 vss  sky130_fd_pr__res_high_po_5p73 l=263.3
 Xr0n vgn un0 vss  sky130_fd_pr__res_high_po_5p73 l=263.3
 Xr1p vgp up1 vss  sky130_fd_pr__res_high_po_5p73 l=263.3

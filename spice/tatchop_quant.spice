@@ -20,7 +20,7 @@ Xlsw    lbot  pdab  vrefn vss  sky130_fd_pr__nfet_01v8 w=80   l=0.15 ad=23.2  as
 Xpdn    pdab  pda   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xpdp    pdab  pda   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* tap decoupling against kickback
+* tap decoupling, 200 fF each against kickback
 Xcthi   thi   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xctmid  tmid  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xctlo   tlo   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -28,8 +28,9 @@ Xctlo   tlo   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ----------------------------------------------------------------------------
 * Input averaging
 * ----------------------------------------------------------------------------
-* Each comparator input is the mean of one int2 output and one tap. The
-* narrow strips keep the parasitic load low for a 0.5 ns time constant.
+* Each comparator input is the mean of one int2 output and one tap, from
+* a pair of 50 kohm strips. The narrow strips keep the parasitic load low
+* for a time constant near 0.6 ns.
 
 * comparator 0
 Xr0ai   inp   a0    vss   sky130_fd_pr__res_high_po_0p35 l=49.2
@@ -52,15 +53,18 @@ Xr2bt   thi   b2    vss   sky130_fd_pr__res_high_po_0p35 l=49.2
 * ----------------------------------------------------------------------------
 * StrongARM comparators
 * ----------------------------------------------------------------------------
-* PMOS input pair because the inputs sit near 0.66 V at ss, too low for
-* an NMOS pair. Outputs are reset low while clkq is low.
+* Low-Vt PMOS input pairs, because the inputs sit near 0.66 V at ss where
+* regular devices of either type barely conduct. Every node is reset low
+* while clkq is low.
 
-* comparator 0
+* comparator 0, local clock inverter and 16 um tail for speed at ss
 Xk0cn   ck0   clkq  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk0cp   ck0   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk0t    tl0   ck0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
 Xk0ip   x0    a0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 Xk0in   y0    b0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+* cross-coupled latch and minimum reset switches
 Xk0lp   on0   op0   x0    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk0ln   op0   on0   y0    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk0np   on0   op0   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
@@ -70,12 +74,14 @@ Xk0ry   y0    ck0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as
 Xk0rp   op0   ck0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xk0rn   on0   ck0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 
-* comparator 1
+* comparator 1, local clock inverter and 16 um tail for speed at ss
 Xk1cn   ck1   clkq  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk1cp   ck1   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk1t    tl1   ck1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
 Xk1ip   x1    a1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 Xk1in   y1    b1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+* cross-coupled latch and minimum reset switches
 Xk1lp   on1   op1   x1    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk1ln   op1   on1   y1    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk1np   on1   op1   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
@@ -85,12 +91,14 @@ Xk1ry   y1    ck1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as
 Xk1rp   op1   ck1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xk1rn   on1   ck1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 
-* comparator 2
+* comparator 2, local clock inverter and 16 um tail for speed at ss
 Xk2cn   ck2   clkq  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk2cp   ck2   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk2t    tl2   ck2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
 Xk2ip   x2    a2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 Xk2in   y2    b2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+* cross-coupled latch and minimum reset switches
 Xk2lp   on2   op2   x2    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk2ln   op2   on2   y2    vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk2np   on2   op2   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
@@ -103,36 +111,50 @@ Xk2rn   on2   ck2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as
 * ----------------------------------------------------------------------------
 * SR latches
 * ----------------------------------------------------------------------------
+* Inverters buffer op and on so the comparator sees the same load
+* whatever the latch holds, which keeps hysteresis out of the threshold.
 
-* latch 0
-Xs0n1   q0    on0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs0n2   q0    qb0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs0p1   sq0   on0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs0p2   q0    qb0   sq0   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs0n3   qb0   op0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs0n4   qb0   q0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs0p3   sb0   op0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs0p4   qb0   q0    sb0   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+* latch 0, minimum size
+Xs0in   opb0  op0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs0ip   opb0  op0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0jn   onb0  on0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs0jp   onb0  on0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0n1   q0    opb0  sq0   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0n2   sq0   qb0   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0p1   q0    opb0  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0p2   q0    qb0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0n3   qb0   onb0  sb0   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0n4   sb0   q0    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0p3   qb0   onb0  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs0p4   qb0   q0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* latch 1
-Xs1n1   q1    on1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs1n2   q1    qb1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs1p1   sq1   on1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs1p2   q1    qb1   sq1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs1n3   qb1   op1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs1n4   qb1   q1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs1p3   sb1   op1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs1p4   qb1   q1    sb1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+* latch 1, minimum size
+Xs1in   opb1  op1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs1ip   opb1  op1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1jn   onb1  on1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs1jp   onb1  on1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1n1   q1    opb1  sq1   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1n2   sq1   qb1   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1p1   q1    opb1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1p2   q1    qb1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1n3   qb1   onb1  sb1   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1n4   sb1   q1    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1p3   qb1   onb1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs1p4   qb1   q1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* latch 2
-Xs2n1   q2    on2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs2n2   q2    qb2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs2p1   sq2   on2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs2p2   q2    qb2   sq2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs2n3   qb2   op2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs2n4   qb2   q2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
-Xs2p3   sb2   op2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-Xs2p4   qb2   q2    sb2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+* latch 2, minimum size
+Xs2in   opb2  op2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs2ip   opb2  op2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2jn   onb2  on2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
+Xs2jp   onb2  on2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2n1   q2    opb2  sq2   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2n2   sq2   qb2   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2p1   q2    opb2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2p2   q2    qb2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2n3   qb2   onb2  sb2   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2n4   sb2   q2    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2p3   qb2   onb2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
+Xs2p4   qb2   q2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 
 * ----------------------------------------------------------------------------
 * Retiming flip-flops
@@ -140,12 +162,12 @@ Xs2p4   qb2   q2    sb2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as
 * Master and slave are both written from both sides at once, so d and db
 * leave the slave together and reach the DAC drivers with matched edges.
 
-* flip-flop 0, clock
+* flip-flop 0, clock buffers
 Xf0c1n  rb0   clkr  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf0c1p  rb0   clkr  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf0c2n  r0    rb0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf0c2p  r0    rb0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-* flip-flop 0, master open while clkr is low
+* flip-flop 0, master open while clkr is low, keepers long and weak
 Xf0mn   m0    rb0   q0    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf0mp   m0    r0    q0    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf0mbn  mb0   rb0   qb0   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
@@ -167,18 +189,18 @@ Xf0gn   v0    vb0   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 a
 Xf0gp   v0    vb0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf0gbn  vb0   v0    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf0gbp  vb0   v0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
-* flip-flop 0, outputs
+* flip-flop 0, outputs sized for the DAC driver and one buffer
 Xf0on   d0    v0    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf0op   d0    v0    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xf0obn  db0   vb0   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf0obp  db0   vb0   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 
-* flip-flop 1, clock
+* flip-flop 1, clock buffers
 Xf1c1n  rb1   clkr  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf1c1p  rb1   clkr  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf1c2n  r1    rb1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf1c2p  r1    rb1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-* flip-flop 1, master open while clkr is low
+* flip-flop 1, master open while clkr is low, keepers long and weak
 Xf1mn   m1    rb1   q1    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf1mp   m1    r1    q1    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf1mbn  mb1   rb1   qb1   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
@@ -200,18 +222,18 @@ Xf1gn   v1    vb1   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 a
 Xf1gp   v1    vb1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf1gbn  vb1   v1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf1gbp  vb1   v1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
-* flip-flop 1, outputs
+* flip-flop 1, outputs sized for the DAC driver and one buffer
 Xf1on   d1    v1    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf1op   d1    v1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xf1obn  db1   vb1   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf1obp  db1   vb1   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 
-* flip-flop 2, clock
+* flip-flop 2, clock buffers
 Xf2c1n  rb2   clkr  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf2c1p  rb2   clkr  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf2c2n  r2    rb2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf2c2p  r2    rb2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
-* flip-flop 2, master open while clkr is low
+* flip-flop 2, master open while clkr is low, keepers long and weak
 Xf2mn   m2    rb2   q2    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf2mp   m2    r2    q2    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
 Xf2mbn  mb2   rb2   qb2   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=2.16  ps=2.16
@@ -233,7 +255,7 @@ Xf2gn   v2    vb2   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 a
 Xf2gp   v2    vb2   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf2gbn  vb2   v2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
 Xf2gbp  vb2   v2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=2     ps=2
-* flip-flop 2, outputs
+* flip-flop 2, outputs sized for the DAC driver and one buffer
 Xf2on   d2    v2    vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
 Xf2op   d2    v2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xf2obn  db2   vb2   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
@@ -255,6 +277,8 @@ Cw_x0     x0    vss 1f
 Cw_y0     y0    vss 1f
 Cw_op0    op0   vss 2f
 Cw_on0    on0   vss 2f
+Cw_opb0   opb0  vss 1f
+Cw_onb0   onb0  vss 1f
 Cw_q0     q0    vss 2f
 Cw_qb0    qb0   vss 2f
 Cw_sq0    sq0   vss 1f
@@ -275,6 +299,8 @@ Cw_x1     x1    vss 1f
 Cw_y1     y1    vss 1f
 Cw_op1    op1   vss 2f
 Cw_on1    on1   vss 2f
+Cw_opb1   opb1  vss 1f
+Cw_onb1   onb1  vss 1f
 Cw_q1     q1    vss 2f
 Cw_qb1    qb1   vss 2f
 Cw_sq1    sq1   vss 1f
@@ -295,6 +321,8 @@ Cw_x2     x2    vss 1f
 Cw_y2     y2    vss 1f
 Cw_op2    op2   vss 2f
 Cw_on2    on2   vss 2f
+Cw_opb2   opb2  vss 1f
+Cw_onb2   onb2  vss 1f
 Cw_q2     q2    vss 2f
 Cw_qb2    qb2   vss 2f
 Cw_sq2    sq2   vss 1f

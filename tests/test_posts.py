@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# test_posts.py     Post scripts run on written cases
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
+FREQUENCY = np.logspace(3, 9.5, 261)
+AT = 20e3
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = [
+        "Title: written case",
+        "Plotname: Noise Spectral Density Curves",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    lines.append("Values:")
+    for k in range(points):
+        lines.append(f" {k}\t{vectors[names[0]][k]:.15e}")
+        lines += [f"\t{vectors[name][k]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder, env=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **(env or {}))
+    result = subprocess.run(
+        [sys.executable, os.path.join(BENCH, script)],
+        capture_output=True, text=True, env=environment, cwd=BENCH,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def flicker_after_chopping(corner, chop):
+    return sum(
+        (2 / (math.pi * k)) ** 2 * (corner / (k * chop - AT) + corner / (k * chop + AT))
+        for k in range(1, 100, 2)
+    )
+
+
+def noise_case(path_a="xpa", corner=4e-9, plain_level=3e-9):
+    """Two path devices (A and B) with white and 1/f noise and one plain device.
+
+    The integrator's gain is 2 at every frequency, so the input noise is
+    half the output noise.
+    """
+    white = 4e-17
+    path_device = f"m.xint1.xota.{path_a}.xmp.msky130_fd_pr__pfet_01v8_lvt"
+    other_device = "m.xint1.xota.xpb.xmp.msky130_fd_pr__pfet_01v8_lvt"
+    plain_device = "m.xint1.xota.xmop.msky130_fd_pr__nfet_01v8"
+    path_total = np.sqrt(white + corner / FREQUENCY)
+    thermal = np.full(FREQUENCY.size, math.sqrt(white))
+    plain = np.full(FREQUENCY.size, plain_level)
+    output = np.sqrt(2 * path_total**2 + plain**2)
+    vectors = {
+        "frequency": FREQUENCY,
+        "inoise_spectrum": output / 2,
+        "onoise_spectrum": output,
+        f"onoise.{path_device}": path_total,
+        f"onoise.{path_device}.id": thermal,
+        f"onoise.{path_device}.1overf": np.sqrt(corner / FREQUENCY),
+        f"onoise.{other_device}": path_total,
+        f"onoise.{other_device}.id": thermal,
+        f"onoise.{plain_device}": plain,
+        f"onoise.{plain_device}.id": plain,
+    }
+    expected_output = (
+        2 * white
+        + flicker_after_chopping(corner, 8e6)
+        + flicker_after_chopping(corner, 4e6)
+        + plain_level**2
+    )
+    return vectors, math.sqrt(expected_output) / 2
+
+
+def test_noise_post_known_answer(tmp_path):
+    vectors, expected = noise_case()
+    write_raw(tmp_path / "int1_noise.raw", vectors)
+    code, figures, error = run_post("int1_noise_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["vn_20k_nv"] == pytest.approx(expected * 1e9, rel=0.01)
+    assert figures["chopped_devices"] == 2
+
+
+def test_noise_post_tells_path_a_from_path_c(tmp_path):
+    vectors, expected = noise_case(path_a="xpc")
+    write_raw(tmp_path / "int1_noise.raw", vectors)
+    code, figures, error = run_post("int1_noise_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["vn_20k_nv"] > expected * 1e9 * 1.02
+
+
+def test_noise_post_fails_when_a_device_is_missing(tmp_path):
+    vectors, _ = noise_case(plain_level=3e-6)
+    del vectors["onoise.m.xint1.xota.xmop.msky130_fd_pr__nfet_01v8"]
+    write_raw(tmp_path / "int1_noise.raw", vectors)
+    code, _, error = run_post("int1_noise_post.py", tmp_path)
+    assert code != 0
+    assert "adds to" in error
+
+
+def test_noise_post_fails_without_file(tmp_path):
+    code, _, _ = run_post("int1_noise_post.py", tmp_path)
+    assert code != 0
+
+
+# ----------------------------------------------------------------------------
+# convert post
+# ----------------------------------------------------------------------------
+
+PERIOD = 1 / 32e6
+
+
+def shaped_codes(count):
+    """Codes of a -6 dBFS 100 kHz tone through a first-order error-feedback quantizer."""
+    levels = np.array([-1, -1 / 3, 1 / 3, 1])
+    error = 0.0
+    codes = []
+    for n in range(count):
+        wanted = 0.5 * math.sin(2 * math.pi * 100e3 * n * PERIOD) - error
+        code = int(np.argmin(abs(levels - wanted)))
+        error = levels[code] - wanted
+        codes.append(code)
+    return codes
+
+
+def write_convert_case(path, codes, ready_time, swap_bits=False):
+    rows = []
+    rows.append((0.0, 0, 0, 0))
+    for n, code in enumerate(codes):
+        high, low = (code >> 1) & 1, code & 1
+        if swap_bits:
+            high, low = low, high
+        previous = rows[-1]
+        edge = n * PERIOD + 16e-9
+        ready = 1.8 if edge > ready_time else 0.0
+        rows.append((edge, previous[1], previous[2], previous[3]))
+        rows.append((edge + 0.2e-9, 1.8 * high, 1.8 * low, ready))
+    with open(path, "w") as handle:
+        handle.write(" time v(code1) v(code0) v(ready) i(vdd) i(vrefp) i(vrefn)\n")
+        for time, high, low, ready in rows:
+            handle.write(f" {time:.12e} {high} {low} {ready} -1e-3 -1e-4 1e-4\n")
+
+
+def convert_env():
+    return {"SIGNOFF_VDD": "1.8", "SIGNOFF_VREFP": "1.0", "SIGNOFF_VREFN": "0.0"}
+
+
+def expected_sndr(codes, ready_time):
+    sys.path.insert(0, BENCH)
+    from measure import code_levels, sndr_db
+
+    start = math.ceil(ready_time / PERIOD) + 64
+    record = code_levels(codes[start - 1:start - 1 + 960])
+    return sndr_db(record, 32e6, 100e3, 10e3, 500e3)
+
+
+def test_convert_post_known_answer(tmp_path):
+    codes = shaped_codes(1200)
+    write_convert_case(tmp_path / "convert.txt", codes, 2.7e-6)
+    code, figures, error = run_post("convert_post.py", tmp_path, convert_env())
+    assert code == 0, error
+    assert figures["sndr_db"] == pytest.approx(expected_sndr(codes, 2.7e-6), abs=0.01)
+    assert figures["p_active_mw"] == pytest.approx(1.9, rel=1e-3)
+    assert figures["signal_dbfs"] == pytest.approx(-6.0, abs=0.3)
+
+
+def test_convert_post_sees_swapped_code_bits(tmp_path):
+    codes = shaped_codes(1200)
+    write_convert_case(tmp_path / "convert.txt", codes, 2.7e-6, swap_bits=True)
+    code, figures, error = run_post("convert_post.py", tmp_path, convert_env())
+    assert code == 0, error
+    assert figures["sndr_db"] < expected_sndr(codes, 2.7e-6) - 6
+
+
+def test_convert_post_fails_on_short_run(tmp_path):
+    codes = shaped_codes(900)
+    write_convert_case(tmp_path / "convert.txt", codes, 2.7e-6)
+    code, _, error = run_post("convert_post.py", tmp_path, convert_env())
+    assert code != 0
+    assert "before the record" in error
