@@ -4,20 +4,20 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
 import numpy as np
 
 from measure import (
     PERIOD,
     RATE,
-    MeasureError,
     code_levels,
     read_named_columns,
     record_window,
     sample_codes,
     sine_fit,
     sndr_db,
+    run_folder,
+    run_post,
 )
 
 TONE = 100e3
@@ -27,7 +27,7 @@ PD_FALL = 100e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vrefp = float(os.environ["SIGNOFF_VREFP"])
     vrefn = float(os.environ["SIGNOFF_VREFN"])
@@ -37,6 +37,7 @@ def main():
     start, stop, ready_time = record_window(time, table["v(ready)"], vdd, PD_FALL, SETTLE, RECORD)
     codes = sample_codes(time, table["v(code1)"], table["v(code0)"], vdd, start, RECORD)
     levels = code_levels(codes)
+    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
 
     sndr = sndr_db(levels, RATE, TONE, 10e3, 500e3)
     amplitude, _, _ = sine_fit(levels, TONE / RATE)
@@ -56,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"convert_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("convert_post", main)

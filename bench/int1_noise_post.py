@@ -5,11 +5,10 @@
 
 import os
 import re
-import sys
 
 import numpy as np
 
-from measure import RATE, MeasureError, chopped_output_density, read_ascii_raw
+from measure import RATE, MeasureError, chopped_output_density, read_ascii_raw, run_folder, run_post
 
 AT = 20e3
 
@@ -34,7 +33,7 @@ def chopping_of(device):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder()
     table = read_ascii_raw(os.path.join(folder, "int1_noise.raw"))
     frequency = table["frequency"]
     log_frequency = np.log(frequency)
@@ -84,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"int1_noise_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("int1_noise_post", main)

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import re
+import sys
 
 import numpy as np
 
@@ -17,6 +20,20 @@ SAMPLE_OFFSET = 1e-9
 
 class MeasureError(ValueError):
     pass
+
+
+def run_folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def run_post(name, main):
+    """Run a post script's main, turning a bad or missing input into exit 1."""
+    try:
+        status = main()
+    except (MeasureError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)
 
 
 # ----------------------------------------------------------------------------
@@ -128,6 +145,45 @@ def read_ascii_raw(path):
         raise MeasureError(f"{path}: {len(values)} values for {points} points of {len(names)} vectors")
     table = np.array(values).reshape(points, len(names)).T
     return dict(zip(names, table))
+
+
+def read_figures(path):
+    """Every 'name = number' line of a run log, by name; a later line wins."""
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+                if not match:
+                    continue
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: {match.group(1)} is not a number ({match.group(2)!r})") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Quantizer
+# ----------------------------------------------------------------------------
+
+def threshold_error_pct(thresholds, step):
+    """Worst error of the thresholds (-step, 0, +step), as a share of step."""
+    values = _finite_vector("thresholds", thresholds, 3)
+    if values.size != 3:
+        raise MeasureError(f"thresholds: 3 expected, got {values.size}")
+    if step <= 0:
+        raise MeasureError("threshold step must be positive")
+    nominal = np.array([-step, 0.0, step])
+    return float(np.max(np.abs(values - nominal)) / step * 100)
+
+
+def worst_decision(times, period):
+    """Slowest decision, and how many decisions missed their period."""
+    values = _finite_vector("decision times", times, 1)
+    return float(values.max()), int(np.count_nonzero((values < 0) | (values > period)))
 
 
 # ----------------------------------------------------------------------------

@@ -113,25 +113,13 @@ meas tran vref avg vrd from=$&tb
 let thlo   = thr[0]*1000
 let thmid  = thr[1]*1000
 let thhi   = thr[2]*1000
-let nom    = 0.23333*vref
-let e0     = abs(thr[0] + nom)
-let e1     = abs(thr[1])
-let e2     = abs(thr[2] - nom)
-let thmax  = e0
-if e1 > thmax
-  let thmax = e1
-end
-if e2 > thmax
-  let thmax = e2
-end
-let therr  = thmax/nom*100
 let iq     = -mean(i(vddq))*1e6
 let id     = -mean(i(vddd))*1e6
 let ir     = -mean(i(vrp))*1e6
 echo "th_lo_mv = $&thlo"
 echo "th_mid_mv = $&thmid"
 echo "th_hi_mv = $&thhi"
-echo "th_err_pct = $&therr"
+echo "vref_v = $&vref"
 echo "idd_quant_ua = $&iq"
 echo "idd_dac_ua = $&id"
 echo "irefp_ua = $&ir"
@@ -151,18 +139,15 @@ alterparam sel  = 0
 reset
 tran 0.1n 0.66u
 let vh    = v(vddq)[0]/2
-let tdmax = 0
-* a missed decision leaves tq at 1 s and fails the figure
+* A decision missed within its period leaves tq at 1 s, far outside any limit.
 foreach n 7 8 9 10 12 13 14 15 17 18 19 20
   let k  = floor(($n - 6)/5)
   let t0 = $n*tsv + 0.1e-9
+  let t1 = t0 + tsv
   let tq = 1
-  meas tran tq when v(xq.q$&k)=$&vh cross=1 from=$&t0
+  meas tran tq when v(xq.q$&k)=$&vh cross=1 from=$&t0 to=$&t1
   let td = (tq - t0)*1e9
-  if td > tdmax
-    let tdmax = td
-  end
+  echo "decision_ns_$n = $&td"
 end
-echo "t_decide_ns = $&tdmax"
 .endc
 .end

@@ -4,15 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
-from measure import MeasureError, phase_margin_deg, read_named_columns
+from measure import phase_margin_deg, read_named_columns, run_folder, run_post
 
 LOOPS = {"loop_diff.txt": "pm_deg", "loop_cm.txt": "cmfb_pm_deg"}
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder()
     for file, figure in LOOPS.items():
         table = read_named_columns(os.path.join(folder, file), scale="frequency")
         gain = table["loop_re"] + 1j * table["loop_im"]
@@ -20,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"stab_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("stab_post", main)

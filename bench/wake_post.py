@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
 import numpy as np
 
-from measure import PERIOD, MeasureError, read_named_columns, record_window
+from measure import PERIOD, MeasureError, read_named_columns, record_window, run_folder, run_post
 
 PD_FALL = 100e-9
 FINAL = 0.5e-6
@@ -23,7 +22,7 @@ def period_average(time, wave, end):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = read_named_columns(os.path.join(folder, "wake.txt"))
     time = table["time"]
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("wake_post", main)

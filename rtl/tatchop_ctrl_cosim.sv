@@ -15,11 +15,13 @@ module tatchop_ctrl_cosim (
 
     logic       pda, run, chop_a, chop_b, chop_c, ready;
     logic [1:0] code;
-    logic [4:0] held = 5'b10000;
+    logic [4:0] held = 5'bxxxxx;
 
     // input hold
     // adc_bridge reports X between its thresholds, and Icarus takes 1 to X
     // and X to 0 as two falling edges. Each bit keeps its last known level.
+    // The bits start unknown, so pd held high from time zero still arrives
+    // as a rising edge and resets the controller.
     always @(inputs)
         for (int i = 0; i < 5; i++)
             if (inputs[i] === 1'b0 || inputs[i] === 1'b1)

@@ -20,10 +20,13 @@ from measure import (  # noqa: E402
     phase_margin_deg,
     read_ascii_raw,
     read_columns,
+    read_figures,
     read_named_columns,
     record_window,
     sample_codes,
     sine_fit,
+    threshold_error_pct,
+    worst_decision,
     sndr_db,
 )
 
@@ -368,3 +371,47 @@ def test_read_ascii_raw_fails_on_short_or_missing(tmp_path):
     garbled.write_text(text.replace("1.000000000000000e-06", "one"))
     with pytest.raises(MeasureError):
         read_ascii_raw(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Quantizer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("thresholds", [[-240.0, 1.0, 233.0], [-233.0, 1.0, 240.0]], ids=["low_worst", "high_worst"])
+def test_threshold_error_picks_worst_either_side(thresholds):
+    assert threshold_error_pct(thresholds, 233.0) == pytest.approx(7 / 233 * 100, rel=1e-9)
+
+
+def test_threshold_error_sign_of_thresholds():
+    assert threshold_error_pct([233.0, 0.0, -233.0], 233.0) == pytest.approx(200.0)
+
+
+def test_threshold_error_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        threshold_error_pct([-233.0, 0.0], 233.0)
+    with pytest.raises(MeasureError):
+        threshold_error_pct([-233.0, float("nan"), 233.0], 233.0)
+    with pytest.raises(MeasureError):
+        threshold_error_pct([-233.0, 0.0, 233.0], 0.0)
+
+
+@pytest.mark.parametrize("times", [[0.8, 1.9, 1.1], [1.9, 1.1, 0.8]], ids=["slow_middle", "slow_first"])
+def test_worst_decision_either_order(times):
+    assert worst_decision(times, 31.25) == (1.9, 0)
+
+
+def test_worst_decision_counts_misses():
+    slowest, missed = worst_decision([0.8, 1e9, 1.1], 31.25)
+    assert slowest == 1e9
+    assert missed == 1
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nth_lo_mv = -232.1\nnoise line = here\ntd = 1e-9\n")
+    assert read_figures(log) == {"th_lo_mv": -232.1, "td": 1e-9}
+    log.write_text("th_lo_mv = nan(x)\n")
+    with pytest.raises(MeasureError):
+        read_figures(log)
+    with pytest.raises(MeasureError):
+        read_figures(tmp_path / "absent.log")
