@@ -7,7 +7,7 @@ CONFIG    := signoff/tatchop.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL      := build/ctrl
 
-.PHONY: all sim check test time50 clean
+.PHONY: all sim check test time50 plots clean
 
 all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice
 
@@ -32,6 +32,13 @@ sim: all
 # CPU time of a short whole-circuit run
 time50: all
 	signoff sim $(CONFIG) time50 --corner tt
+
+# datasheet plots from fresh runs at tt
+plots: all
+	signoff sim $(CONFIG) convert int1_noise --corner tt --out build/plots
+	$(PYTHON) doc/plots/make_plots.py \
+	    --convert-run build/plots/spec/convert/tt \
+	    --noise-run build/plots/spec/int1_noise/tt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -77,7 +77,8 @@ in ``signoff/pending``.
      - breaks ready
      - pda comes from a controller flip-flop that pd sets asynchronously and
        a synchroniser clears. Spare states decode to SLEEP.
-     - wake, pd_current. The controller's own bench is pending.
+     - wake, pd_current and ctrl_reset (reset test in Icarus, with pd
+       during RUN). The self-checking bench is pending.
    * - R9
      - An 850 µm² DAC unit matches to 0.071 %, not 0.05 %.
      - minor

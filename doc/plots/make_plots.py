@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
-from measure import RATE, code_levels, read_ascii_raw  # noqa: E402
+from measure import RATE, code_levels, read_ascii_raw, read_figures  # noqa: E402
 
 
 def spectrum(codes_file, output, label):
@@ -55,15 +55,17 @@ def noise(raw_file, output, label, chopped_nv):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--codes", required=True)
-    parser.add_argument("--noise-raw", required=True)
-    parser.add_argument("--noise-nv", type=float, required=True)
-    parser.add_argument("--out", default=os.path.dirname(__file__))
+    parser.add_argument("--convert-run", required=True, help="run folder of convert at tt")
+    parser.add_argument("--noise-run", required=True, help="run folder of int1_noise at tt")
+    parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
     options = parser.parse_args()
-    spectrum(options.codes, os.path.join(options.out, "convert_spectrum_tt.png"),
+    chopped = read_figures(os.path.join(options.noise_run, "post.log"))["vn_20k_nv"]
+    spectrum(os.path.join(options.convert_run, "codes.txt"),
+             os.path.join(options.out, "convert_spectrum_tt.png"),
              "Output spectrum, -6 dBFS 100 kHz, tt, schematic (bench convert)")
-    noise(options.noise_raw, os.path.join(options.out, "int1_noise_tt.png"),
-          "First-integrator input noise, tt, schematic (bench int1_noise)", options.noise_nv)
+    noise(os.path.join(options.noise_run, "int1_noise.raw"),
+          os.path.join(options.out, "int1_noise_tt.png"),
+          "First-integrator input noise, tt, schematic (bench int1_noise)", chopped)
 
 
 if __name__ == "__main__":
