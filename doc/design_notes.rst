@@ -109,3 +109,69 @@ Fix
    supply ramp does in silicon. A stand-alone deck of the bridges and the
    wrapper then kept ready at 0 V through power-down and wake and raised
    it 2.64 us after pd fell.
+
+6. Outer comparators miss 2 mV steps at ff (open)
+==================================================
+
+Failure
+   In run ``quant`` at ff (schematic), comparators 0 and 2 did not change
+   their decision when the input stepped 2 mV either side of the threshold
+   that the slow ramp had found. Comparator 1 decided in 0.41 ns to
+   0.49 ns. The same bench gave 0.81 ns at tt and 1.78 ns at ss, and the
+   thresholds were within 1.8 % of their step at every corner.
+
+Cause
+   Not found. A probe with the comparator inputs driven directly showed
+   comparator 0 toggling at ±2 mV after about six clocks but missing +4 mV
+   in the first clocks, so the outer thresholds appear to depend on recent
+   decisions by more than 2 mV at ff. The DAC in the bench shares the
+   references with the ladder, which is one candidate.
+
+Fix
+   None yet. The row ``quant_decision`` stands in ``signoff/pending``.
+
+7. Power-down current over its limit at ff (open)
+==================================================
+
+Failure
+   Run ``pd_current`` at ff (85 C, 1.98 V, schematic, controller as kit
+   cells, clk running) gave 5.78 uA from vdd against the 5 uA limit. The
+   references drew 0.05 uA.
+
+Cause
+   A copy of the bench with one supply a block gave: DAC 2.24 uA,
+   quantizer 1.18 uA, clock buffer 1.09 uA, int1 0.95 uA, bias 0.29 uA,
+   int2 0.02 uA, controller cells 0.01 uA and the kit buffers 0.001 uA.
+   Every clock is stopped, so this is leakage. In a DC run of the DAC alone
+   the final switch drivers (six inverters of 12 um and 36 um) drew
+   0.82 uA, and the 300 um vrefp switches drew no supply current.
+
+Attempt 1
+   The DAC's final drivers were lengthened from 0.15 um to 0.25 um. The
+   DAC's supply current did not change (2.24 uA), so the leakage is not
+   channel subthreshold current. It scales with the width of off devices
+   that see the full supply, which points to gate-induced drain leakage.
+   The change was not kept.
+
+Fix
+   None yet. The row stands in ``signoff/pending`` with 5.78 uA. The next
+   attempts are narrower DAC and clock-buffer drivers with the same edge
+   rates, and a supply switch for the DAC drivers in power-down.
+
+8. SNDR below 54 dB at the fast corner (open)
+==============================================
+
+Failure
+   Run ``convert`` (960 codes, schematic) gave 62.3 dB at tt and 60.8 dB
+   at ss but 50.3 dB at ff. At ff with vdd = 1.62 V it gave 52.4 dB. The
+   signal came out at -6.1 dBFS in both, so the loop converts and its gain
+   is right.
+
+Cause
+   Not found. The suspects are the outer comparators, which missed every
+   2 mV decision at ff in run ``quant``, and the loop at RC x0.78, whose
+   margin falls as the delay grows (design review S1).
+
+Fix
+   None yet. Rows ``convert`` and ``low_rc_low_supply`` stand in
+   ``signoff/pending``.

@@ -124,8 +124,8 @@ Both were checked and held for the plan.
      - costs margin
      - C1 is raised from 6.25 pF to 8.75 pF and R2 lowered from 20 kΩ to
        14.3 kΩ. L(s) is unchanged and int1's swing falls to about ±0.5 V.
-     - Fixed in tatchop_int1 and tatchop_int2. The rows for low RC at
-       1.62 V stand in ``signoff/pending``.
+     - Fixed in tatchop_int1 and tatchop_int2. Project row
+       ``low_rc_low_supply`` runs convert at ff with vdd = 1.62 V.
 
 The check of S1 is a linearised loop calculation with quantizer gain 1. It
 gives |z| = 1.017 at 0.20 Ts and 1.037 at 0.21 Ts of delay, against 0.74 at
