@@ -168,9 +168,14 @@ Failure
    is right.
 
 Cause
-   Not found. The suspects are the outer comparators, which missed every
-   2 mV decision at ff in run ``quant``, and the loop at RC x0.78, whose
-   margin falls as the delay grows (design review S1).
+   Not found. The spectra of the recorded codes differ from tt in three
+   ways. The lowest in-band bin (33 kHz) holds -54 dBc against -82 dBc at
+   tt, the second and third harmonics rise to -62 dBc (tt -77 and -69 dBc),
+   and the outer codes 0 and 3 come about twice as often (550 of 960
+   against 256 at tt). The suspects are the outer comparators, which
+   missed every 2 mV decision at ff in run ``quant``, and the loop at
+   RC x0.78, whose larger gain widens the second integrator's swing and
+   whose margin falls as the delay grows (design review S1).
 
 Fix
    None yet. Rows ``convert`` and ``low_rc_low_supply`` stand in

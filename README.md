@@ -54,7 +54,7 @@ The model rows (sndr, noise_rise, the stretch rows and agreement), the controlle
 
 ## Commands
 
-`make sim` builds the controller and runs the convert bench at the typical corner, printing its figures.
+`make sim` builds the controller and runs the convert bench at the typical corner, printing its figures. The project rows `headroom` and `low_rc_low_supply` add two more runs of the same bench at tt, with vcmi = 0.55 V and with vdd = 1.62 V.
 
 `make check` builds everything from source, runs the unit tests of the measurement code and runs `signoff run` on every configuration in `signoff/`.
 
