@@ -83,7 +83,10 @@ in ``signoff/pending``.
      - An 850 µm² DAC unit matches to 0.071 %, not 0.05 %.
      - minor
      - The unit is one 5.73 µm res_high_po strip of about 1500 µm².
-     - Pending. The mismatch run of the model is not built.
+     - Pending. The kit's res_high_po mismatch coefficient gives about
+       0.095 % (1σ) for this unit, not 0.053 %, so the figure is open
+       (``dac_matching`` in ``signoff/pending``) until the model's mismatch
+       run sets the budget.
    * - R10
      - convert and agree at 0.6 s to 1.5 s of CPU a clock meet the 30-minute
        run cap.
