@@ -8,6 +8,7 @@ import os
 import numpy as np
 
 from measure import (
+    PD_FALL,
     PERIOD,
     RATE,
     code_levels,
@@ -23,7 +24,6 @@ from measure import (
 TONE = 100e3
 RECORD = 960
 SETTLE = 64
-PD_FALL = 100e-9
 
 
 def main():

@@ -13,6 +13,9 @@ import numpy as np
 RATE = 32e6
 PERIOD = 1 / RATE
 
+# The benches release pd at this time, with 0.5 ns edges.
+PD_FALL = 100e-9
+
 # Codes are read this long after each rising clock edge, half a period away
 # from the falling edge on which they change.
 SAMPLE_OFFSET = 1e-9

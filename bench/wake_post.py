@@ -7,9 +7,8 @@ import os
 
 import numpy as np
 
-from measure import PERIOD, MeasureError, read_named_columns, record_window, run_folder, run_post
+from measure import PD_FALL, PERIOD, MeasureError, read_named_columns, record_window, run_folder, run_post
 
-PD_FALL = 100e-9
 FINAL = 0.5e-6
 
 
