@@ -7,7 +7,7 @@ CONFIG    := signoff/tatchop.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL      := build/ctrl
 
-.PHONY: all sim check test time50 plots clean
+.PHONY: all sim check test time50 accuracy crossed loop-sweep plots clean
 
 all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice
 
@@ -32,6 +32,34 @@ sim: all
 # CPU time of a short whole-circuit run
 time50: all
 	signoff sim $(CONFIG) time50 --corner tt
+
+# the same convert piece at the CI settings and at reltol = 1e-4 without bypass
+accuracy: all
+	signoff sim $(CONFIG) piece piece_tight --corner tt --out build/accuracy
+	cd bench && $(PYTHON) piece_compare.py ../build/accuracy/spec/piece/tt ../build/accuracy/spec/piece_tight/tt
+
+# shortest bench of each block at the crossed corners, outside sign-off
+CROSSED      := corners/crossed.toml
+CROSS_BENCHES := bias_start stab_int1 stab_int2 int1_psrr quant dac_match clkbuf rc_cal
+crossed: all
+	mkdir -p build
+	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ss --at vdd=1.98 --at temp=-40,85 \
+	    --out build/crossed/ss_1v98 | tee build/crossed_ss_1v98.txt
+	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ff --at vdd=1.62 --at temp=-40,85 \
+	    --out build/crossed/ff_1v62 | tee build/crossed_ff_1v62.txt
+	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ss_lowrc,tt_lowrc,ff_highrc,tt_highrc \
+	    --out build/crossed/rc | tee build/crossed_rc.txt
+
+# ideal loop at the locked pairings of RC and measured delay, and crossings
+# Delays are clkr, the retiming latch (0.2 ns taken), the DAC and both OTAs'
+# closed-loop poles from the block benches at each corner's temperature.
+LOOP_CASES := --case tt:1.01:1.01:0.237 --case ss:1.24:1.26:0.245 \
+              --case ff:1.02:1.015:0.243 --case ff_untrimmed:0.785:0.777:0.243 \
+              --case ff_one_code_low:0.995:0.99:0.243 --case ss_lowrc_trim:1.02:1.015:0.245 \
+              --case tt_highrc:1.24:1.26:0.237 --case nominal_0.15:1:1:0.15 \
+              --case nominal_0.20:1:1:0.20 --case nominal_0.30:1:1:0.30 --case high_0.30:1.24:1.26:0.30
+loop-sweep:
+	cd bench && $(PYTHON) loop_sweep.py $(LOOP_CASES)
 
 # datasheet plots from fresh runs at tt
 plots: all

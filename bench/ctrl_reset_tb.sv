@@ -11,8 +11,11 @@ module ctrl_reset_tb;
     logic       clkd = 1'b0;
     logic       pd;
     logic [2:0] d = 3'bxxx;
+    logic       dcal = 1'bx;
     logic       pda, run, chop_a, chop_b, chop_c, ready;
+    logic       cal_en, cal_reset, cal_charge, cal_strobe;
     logic [1:0] code;
+    logic [3:0] trim;
 
     int unknown = 0;
     int checks  = 0;
@@ -22,10 +25,11 @@ module ctrl_reset_tb;
     always #(PERIOD / 2) clkd = ~clkd;
 
     task automatic check(string when);
-        logic [7:0] outputs;
-        outputs = {pda, run, chop_a, chop_b, chop_c, code, ready};
+        logic [15:0] outputs;
+        outputs = {pda, run, chop_a, chop_b, chop_c, code, ready,
+                   cal_en, cal_reset, cal_charge, cal_strobe, trim};
         checks++;
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 16; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 unknown++;
                 $display("unknown output bit %0d %s at %0t", i, when, $time);
@@ -37,11 +41,14 @@ module ctrl_reset_tb;
         pd = 1'b1;
         #(3 * PERIOD) check("in power-down");
 
-        // Wake and run with known decisions.
+        // Wake, calibrate and run with known decisions.
         @(posedge clkd) pd = 1'b0;
         repeat (200) begin
-            @(negedge clkd) d = 3'($urandom_range(0, 7));
-            #5 check("while running");
+            @(negedge clkd) begin
+                d    = 3'($urandom_range(0, 7));
+                dcal = 1'($urandom_range(0, 1));
+            end
+            #5 check("while waking or running");
         end
 
         // pd during RUN resets at once, without a clock edge.

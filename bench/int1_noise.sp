@@ -16,6 +16,8 @@ Vrun   run   0 {vdd}
 Vchopa chopa 0 0
 Vchopb chopb 0 0
 Vchopc chopc 0 0
+Vtrim  trim  0 {trim_level}
+.param trim_level = 0
 Vd0    d0    0 {vdd}
 Vd1    d1    0 {vdd}
 Vd2    d2    0 0
@@ -30,8 +32,8 @@ Vinn   inns  0 dc {vcmi - 1/6}
 Rinn   inns  vinn 500 noisy=0
 
 Xbias  pda ibias1 ibias2 vcmo vdd 0 tatchop_bias
-Xint1  vinp vinn vgp vgn out1p out1n chopa chopb chopc run ibias1 vcmo vdd 0
-+      tatchop_int1
+Xint1  vinp vinn vgp vgn out1p out1n chopa chopb chopc run trim trim trim trim
++      ibias1 vcmo vdd 0 tatchop_int1
 Xdac   d0 d1 d2 db0 db1 db2 vgp vgn vrefp vrefn pda vdd 0 tatchop_dac
 
 * second integrator's R2 into its virtual ground
@@ -47,10 +49,20 @@ Rdcp   vgp   out1n 100Meg noisy=0
 Rdcn   vgn   out1p 100Meg noisy=0
 
 .control
-noise v(out1p, out1n) Vinp dec 20 1k 2G 1
-setplot noise1
+op
+let vdd_v = v(vdd)
+set vdd_level = $&vdd_v
 set filetype=ascii
-write int1_noise.raw
+
+foreach code 0 15
+if $code = 15
+  alterparam trim_level = $vdd_level
+  reset
+end
+noise v(out1p, out1n) Vinp dec 20 1k 2G 1
+setplot previous
+write int1_noise_code{$code}.raw
+end
 .endc
 
 .end

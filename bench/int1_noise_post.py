@@ -16,6 +16,9 @@ AT = 20e3
 # square waves run at fs/4 and fs/8.
 PATHS = {"xpa": RATE / 4, "xpb": RATE / 8, "xpc": RATE / 8}
 
+# The deck runs both ends of the trim range, and the noisier is the figure.
+CODES = (0, 15)
+
 def device_total(name):
     """Name of the device whose total noise the vector holds, or None for a part or a sum."""
     if not name.startswith("onoise") or name == "onoise_spectrum":
@@ -32,9 +35,9 @@ def chopping_of(device):
     return PATHS[match.group(1)] if match else None
 
 
-def main():
-    folder = run_folder()
-    table = read_ascii_raw(os.path.join(folder, "int1_noise.raw"))
+def noise_figures(path):
+    """Input noise at 20 kHz, chopped and unchopped, from one written noise run."""
+    table = read_ascii_raw(path)
     frequency = table["frequency"]
     log_frequency = np.log(frequency)
 
@@ -76,10 +79,24 @@ def main():
             f"ngspice's total is {np.sqrt(total) * 1e9:.2f}"
         )
 
-    print(f"vn_20k_nv = {np.sqrt((plain + chopped) / gain_squared) * 1e9:.3f}")
-    print(f"vn_20k_paths_nv = {np.sqrt(chopped / gain_squared) * 1e9:.3f}")
-    print(f"vn_20k_unchopped_nv = {np.sqrt(total / gain_squared) * 1e9:.3f}")
-    print(f"chopped_devices = {paths}")
+    return {
+        "vn_20k_nv": np.sqrt((plain + chopped) / gain_squared) * 1e9,
+        "vn_20k_paths_nv": np.sqrt(chopped / gain_squared) * 1e9,
+        "vn_20k_unchopped_nv": np.sqrt(total / gain_squared) * 1e9,
+        "chopped_devices": paths,
+    }
+
+
+def main():
+    folder = run_folder()
+    runs = {code: noise_figures(os.path.join(folder, f"int1_noise_code{code}.raw")) for code in CODES}
+    for code, figures in runs.items():
+        print(f"vn_20k_code{code}_nv = {figures['vn_20k_nv']:.3f}")
+    worst = max(runs.values(), key=lambda figures: figures["vn_20k_nv"])
+    print(f"vn_20k_nv = {worst['vn_20k_nv']:.3f}")
+    print(f"vn_20k_paths_nv = {worst['vn_20k_paths_nv']:.3f}")
+    print(f"vn_20k_unchopped_nv = {worst['vn_20k_unchopped_nv']:.3f}")
+    print(f"chopped_devices = {worst['chopped_devices']}")
 
 
 if __name__ == "__main__":

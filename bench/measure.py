@@ -229,6 +229,20 @@ def sample_codes(time, code1, code0, vdd, start, length):
     return 2 * high.astype(int) + low.astype(int)
 
 
+def trim_code(time, bits, vdd, at):
+    """Trim code from its bit waves, most significant first, read at one instant."""
+    time = _finite_vector("time", time, 2)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e6:.3f} us is outside the run")
+    code = 0
+    for number, wave in enumerate(bits):
+        level = float(np.interp(at, time, _finite_vector(f"trim bit {number}", wave, 2)))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"trim bit {len(bits) - 1 - number} sits at {level:.2f} V, between levels")
+        code = 2 * code + int(level > vdd / 2)
+    return code
+
+
 # ----------------------------------------------------------------------------
 # Sine fit
 # ----------------------------------------------------------------------------

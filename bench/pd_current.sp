@@ -28,9 +28,11 @@ Rinn   inns  vinn 500
 * The controller's synthesised netlist stands in for d_cosim, which draws no
 * supply current.
 Xcore  vinp vinn clk pd vrefp vrefn code1 code0 ready
-+      clkd d0 d1 d2 pda_c run_c chopa_c chopb_c chopc_c code1_c code0_c ready_c
++      clkd d0 d1 d2 dcal pda_c run_c chopa_c chopb_c chopc_c code1_c code0_c ready_c
++      calen_c calreset_c calcharge_c calstrobe_c trim3_c trim2_c trim1_c trim0_c
 +      vdd 0 tatchop_core
-Xctrl  clkd pd d0 d1 d2 pda_c run_c chopa_c chopb_c chopc_c code0_c code1_c ready_c
+Xctrl  clkd pd d0 d1 d2 dcal pda_c run_c chopa_c chopb_c chopc_c code0_c code1_c ready_c
++      calen_c calreset_c calcharge_c calstrobe_c trim0_c trim1_c trim2_c trim3_c
 +      vdd 0 tatchop_ctrl_gates
 
 Ccode1 code1 0 5f

@@ -65,9 +65,9 @@ Rvgp   vg     vgp   300
 Rvgn   vg     vgn   300
 
 * start every latch in a defined state to avoid a metastable operating point
-.nodeset v(xq.q0)=0 v(xq.qb0)=1.5 v(xq.m0)=0 v(xq.mb0)=1.5 v(xq.v0)=1.5 v(xq.vb0)=0
-.nodeset v(xq.q1)=0 v(xq.qb1)=1.5 v(xq.m1)=0 v(xq.mb1)=1.5 v(xq.v1)=1.5 v(xq.vb1)=0
-.nodeset v(xq.q2)=0 v(xq.qb2)=1.5 v(xq.m2)=0 v(xq.mb2)=1.5 v(xq.v2)=1.5 v(xq.vb2)=0
+.nodeset v(xq.q0)=0 v(xq.qb0)=1.5 v(xq.v0)=1.5 v(xq.vb0)=0
+.nodeset v(xq.q1)=0 v(xq.qb1)=1.5 v(xq.v1)=1.5 v(xq.vb1)=0
+.nodeset v(xq.q2)=0 v(xq.qb2)=1.5 v(xq.v2)=1.5 v(xq.vb2)=0
 
 * kit buffer inputs on d
 Cd0    d0     0     5f
@@ -76,6 +76,7 @@ Cd2    d2     0     5f
 
 .control
 save v(vddq) v(vrefp) v(vrefn) v(inp) v(inn) v(sp) v(sn) v(clkq) v(d0) v(d1) v(d2) v(xq.q0) v(xq.q1) v(xq.q2)
+save v(xq.a0) v(xq.b0) v(xq.a1) v(xq.b1) v(xq.a2) v(xq.b2)
 save i(vddq) i(vddd) i(vrp)
 let tsv = 31.25e-9
 
@@ -88,10 +89,12 @@ let vdif = v(inp) - v(inn)
 let vsrc = v(sp) - v(sn)
 let thr  = vector(3)
 let srcv = vector(3)
+let cmpv = vector(3)
 let gain = vector(3)
 let k = 0
 while k < 3
-  let tcr = 0
+  let vcmp = v(xq.a$&k) - v(xq.b$&k)
+  let tcr  = 0
   meas tran tcr when v(d$&k)=$&vh rise=1
   let n   = floor((tcr - 1e-9)/tsv)
   let ta  = (n - 1)*tsv + 0.1e-9
@@ -99,13 +102,16 @@ while k < 3
   let tc  = (n - 20)*tsv + 0.1e-9
   meas tran va find vdif at=$&ta
   meas tran vb find vdif at=$&tb
-  meas tran vc find vdif at=$&tc
   meas tran sa find vsrc at=$&ta
   meas tran sb find vsrc at=$&tb
   meas tran sc find vsrc at=$&tc
+  meas tran ca find vcmp at=$&ta
+  meas tran cb find vcmp at=$&tb
+  meas tran cc find vcmp at=$&tc
   let thr[k]  = (va + vb)/2
   let srcv[k] = (sa + sb)/2
-  let gain[k] = (vb - vc)/(sb - sc)
+  let cmpv[k] = (ca + cb)/2
+  let gain[k] = (cb - cc)/(sb - sc)
   let k = k + 1
 end
 let vrd    = v(vrefp) - v(vrefn)
@@ -125,29 +131,39 @@ echo "idd_dac_ua = $&id"
 echo "irefp_ua = $&ir"
 
 * ----------------------------------------------------------------------------
-* Decision time with 2 mV of overdrive
+* Decision time with 2 mV of overdrive at the comparator
 * ----------------------------------------------------------------------------
+* Each step is centred where the comparator's own input difference is zero
+* and sized by the measured gain from the source to it. The comparator runs
+* at 1e-5 of relative tolerance here, because at the defaults the
+* integration alone moves a 1 mV decision by more than 1 mV.
 let odsrc = 2e-3/gain[1]
-let s0    = srcv[0]
-let s1    = srcv[1]
-let s2    = srcv[2]
+let s0    = srcv[0] - cmpv[0]/gain[0]
+let s1    = srcv[1] - cmpv[1]/gain[1]
+let s2    = srcv[2] - cmpv[2]/gain[2]
 alterparam src0 = $&s0
 alterparam src1 = $&s1
 alterparam src2 = $&s2
 alterparam od   = $&odsrc
 alterparam sel  = 0
 reset
+option reltol=1e-5 vntol=1e-8
 tran 0.1n 0.66u
-let vh    = v(vddq)[0]/2
+let vh = v(vddq)[0]/2
 * A decision missed within its period leaves tq at 1 s, far outside any limit.
 foreach n 7 8 9 10 12 13 14 15 17 18 19 20
-  let k  = floor(($n - 6)/5)
-  let t0 = $n*tsv + 0.1e-9
-  let t1 = t0 + tsv
-  let tq = 1
+  let k    = floor(($n - 6)/5)
+  let vcmp = v(xq.a$&k) - v(xq.b$&k)
+  let t0   = $n*tsv + 0.1e-9
+  let t1   = t0 + tsv
+  let tp   = t0 - 0.3e-9
+  let tq   = 1
   meas tran tq when v(xq.q$&k)=$&vh cross=1 from=$&t0 to=$&t1
+  meas tran vp find vcmp at=$&tp
   let td = (tq - t0)*1e9
+  let ovd = vp*1000
   echo "decision_ns_$n = $&td"
+  echo "overdrive_mv_$n = $&ovd"
 end
 .endc
 .end

@@ -29,7 +29,9 @@ rsn      sn    inn   300
 * Device under test
 * ----------------------------------------------------------------------------
 
-x1 inp inn outp outn run ibias vcmo vdd vss tatchop_int2
+* trim code 0, then 15 from the control block
+vtrim    trim  0     0
+x1 inp inn outp outn run trim trim trim trim ibias vcmo vdd vss tatchop_int2
 
 * ----------------------------------------------------------------------------
 * Quantizer load
@@ -54,10 +56,22 @@ iop      0     outp  0   ac  0
 ion      0     outn  0   ac  0
 
 .control
-save outp outn x1.vgp2 x1.vgn2 x1.cm vcmo vdd#branch
+save outp outn x1.vgp2 x1.vgn2 x1.cm vcmo vdd vdd#branch
 op
 let idd_ua = -i(vdd)*1e6
 echo "idd_ua = $&idd_ua"
+
+let vdd_v = v(vdd)
+set vdd_level = $&vdd_v
+foreach code 0 15
+if $code = 15
+  alter vtrim dc = $vdd_level
+end
+alter vsp acmag = 0.5
+alter vsn acmag = -0.5
+alter iop acmag = 0
+alter ion acmag = 0
+alter vcmo acmag = 0
 
 * The virtual grounds are inside the cell, so the loop is opened at the OTA
 * input from two runs: T = -A*beta, with A = vo/vg while the input is driven
@@ -65,12 +79,13 @@ echo "idd_ua = $&idd_ua"
 
 * forward gain, input driven
 ac dec 50 1k 3g
+set forward = $curplot
 let vg1 = v(x1.vgp2) - v(x1.vgn2)
 let vo1 = v(outp) - v(outn)
 let gain_db = db(vo1/vg1)
 meas ac f_unity when gain_db=0 fall=last
 let gbw_mhz = f_unity/1e6
-echo "gbw_mhz = $&gbw_mhz"
+echo "gbw_code{$code}_mhz = $&gbw_mhz"
 
 * feedback factor, outputs driven
 alter vsp acmag = 0
@@ -82,12 +97,12 @@ let vg2 = v(x1.vgp2) - v(x1.vgn2)
 let vo2 = v(outp) - v(outn)
 
 * differential loop gain
-let t = -(ac1.vo1/ac1.vg1)*(vg2/vo2)
+let t = -({$forward}.vo1/{$forward}.vg1)*(vg2/vo2)
 let loop_re = real(t)
 let loop_im = imag(t)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_diff.txt loop_re loop_im
+wrdata loop_diff_code{$code}.txt loop_re loop_im
 
 * The error pair sees vcmo with the opposite sign of the sensed common mode,
 * so the sense node follows vcmo as T/(1 + T) and T = h/(1 - h).
@@ -101,7 +116,8 @@ let h = v(x1.cm)/v(vcmo)
 let tc = h/(1 - h)
 let loop_re = real(tc)
 let loop_im = imag(tc)
-wrdata loop_cm.txt loop_re loop_im
+wrdata loop_cm_code{$code}.txt loop_re loop_im
+end
 .endc
 
 .end

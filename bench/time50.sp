@@ -38,7 +38,7 @@ Cready ready 0 5f
 .control
 save v(ready)
 tran 0.5n 4.4625u 0 2n
-rusage trantime
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata time50.txt v(ready)

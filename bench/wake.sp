@@ -32,11 +32,13 @@ Cready ready 0 5f
 
 .options klu bypass=1
 .control
-save v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n)
+save v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.trim3)
++ v(xdut.xcore.trim2) v(xdut.xcore.trim1) v(xdut.xcore.trim0)
 tran 0.5n 5u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n)
+wrdata wake.txt v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.trim3)
++ v(xdut.xcore.trim2) v(xdut.xcore.trim1) v(xdut.xcore.trim0)
 .endc
 
 .end

@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from measure import PD_FALL, PERIOD, MeasureError, read_named_columns, record_window, run_folder, run_post
+from measure import PD_FALL, PERIOD, MeasureError, read_named_columns, record_window, run_folder, run_post, trim_code
 
 FINAL = 0.5e-6
 
@@ -43,6 +43,8 @@ def main():
     print(f"cm_error_mv = {max(errors) * 1e3:.3f}")
     print(f"cm_error_int1_mv = {errors[0] * 1e3:.3f}")
     print(f"cm_error_int2_mv = {errors[1] * 1e3:.3f}")
+    bits = [table[f"v(xdut.xcore.trim{bit})"] for bit in (3, 2, 1, 0)]
+    print(f"trim_code = {trim_code(time, bits, vdd, ready_time)}")
 
 
 if __name__ == "__main__":

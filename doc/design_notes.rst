@@ -110,53 +110,61 @@ Fix
    wrapper then kept ready at 0 V through power-down and wake and raised
    it 2.64 us after pd fell.
 
-6. Outer comparators miss 2 mV steps at ff (open)
-==================================================
+6. Outer comparators missed 2 mV steps at ff
+=============================================
 
 Failure
    In run ``quant`` at ff (schematic), comparators 0 and 2 did not change
    their decision when the input stepped 2 mV either side of the threshold
-   that the slow ramp had found. Comparator 1 decided in 0.41 ns to
-   0.49 ns. The same bench gave 0.81 ns at tt and 1.78 ns at ss, and the
-   thresholds were within 1.8 % of their step at every corner.
+   that the slow ramp had found.
 
 Cause
-   Not found. A probe with the comparator inputs driven directly showed
-   comparator 0 toggling at ±2 mV after about six clocks but missing +4 mV
-   in the first clocks, so the outer thresholds appear to depend on recent
-   decisions by more than 2 mV at ff. The DAC in the bench shares the
-   references with the ladder, which is one candidate.
+   The bench, not the comparators. The averaging network halves the
+   overdrive (gain 0.5006), so 2 mV at the quantizer input was 1 mV at the
+   comparator. At default tolerances a ramp of comparator 0 decided at
+   -1.64 mV one way and +1.32 mV the other, and at reltol = 1e-5 and
+   vntol = 1e-8 it switched at -0.17 mV both ways, so the steps did not
+   straddle the real threshold.
 
 Fix
-   None yet. The row ``quant_decision`` stands in ``signoff/pending``.
+   The bench records each comparator's own input difference at the ramp
+   crossing, centres every step where that difference is zero and scales it
+   to 2 mV at the comparator. The decision run uses reltol = 1e-5 and
+   vntol = 1e-8 at nominal, and the post fails when a step did not reach the
+   comparator as 2 mV within 10 %. Run ``quant`` then gave 0.66 ns at tt,
+   1.54 ns at ss and 0.46 ns at ff, with all 12 decisions made.
 
-7. Power-down current over its limit at ff (open)
-==================================================
+7. Power-down current over its limit at ff
+===========================================
 
 Failure
    Run ``pd_current`` at ff (85 C, 1.98 V, schematic, controller as kit
-   cells, clk running) gave 5.78 uA from vdd against the 5 uA limit. The
-   references drew 0.05 uA.
+   cells, clk running) gave 5.78 uA from vdd against the 5 uA limit.
 
 Cause
    A copy of the bench with one supply a block gave: DAC 2.24 uA,
    quantizer 1.18 uA, clock buffer 1.09 uA, int1 0.95 uA, bias 0.29 uA,
-   int2 0.02 uA, controller cells 0.01 uA and the kit buffers 0.001 uA.
-   Every clock is stopped, so this is leakage. In a DC run of the DAC alone
-   the final switch drivers (six inverters of 12 um and 36 um) drew
-   0.82 uA, and the 300 um vrefp switches drew no supply current.
+   int2 0.02 uA, controller cells 0.01 uA. Every clock is stopped, so this
+   is leakage, and DC runs of single devices at ff, 85 C showed whose: an
+   off pfet_01v8 at l = 0.15 um leaks about 52 nA per um of width there,
+   at l = 0.18 um 1.4 nA/um, and as pfet_01v8_hvt 0.1 nA/um, while an off
+   nfet_01v8 leaks 0.05 nA/um. The DAC's share was six 8/0.15 pull-ups in
+   its middle inverters at 0.36 uA each.
 
 Attempt 1
    The DAC's final drivers were lengthened from 0.15 um to 0.25 um. The
-   DAC's supply current did not change (2.24 uA), so the leakage is not
-   channel subthreshold current. It scales with the width of off devices
-   that see the full supply, which points to gate-induced drain leakage.
-   The change was not kept.
+   DAC's current did not change (2.24 uA), because the leaking devices were
+   the middle inverters' pull-ups, not the final drivers. Not kept.
 
-Fix
-   None yet. The row stands in ``signoff/pending`` with 5.78 uA. The next
-   attempts are narrower DAC and clock-buffer drivers with the same edge
-   rates, and a supply switch for the DAC drivers in power-down.
+Attempt 2
+   Every pull-up that sits off across the full supply in power-down was
+   made high-Vt or 0.18 um long: in the DAC's new break-before-make drivers
+   (note 10), in the clock buffer's latches and clock path, and in the
+   quantizer's SR latches, buffers, clock inverters and pda driver. Alone
+   at ff, 85 C, 1.98 V the DAC then drew 0.003 uA, the clock buffer
+   0.008 uA and the quantizer 0.14 uA to 0.44 uA, depending on the level
+   its clocks stopped at. Run ``pd_current`` at ff gave 1.51 uA, and the
+   references drew 0.05 uA. Kept.
 
 8. SNDR below 54 dB at the fast corner (open)
 ==============================================
@@ -180,3 +188,90 @@ Cause
 Fix
    None yet. Rows ``convert`` and ``low_rc_low_supply`` stand in
    ``signoff/pending``.
+
+9. Clock buffer cut pulses when pd or run moved
+================================================
+
+Failure
+   The first clock-buffer bench (``clkbuf``, schematic) counted 5 output
+   pulses shorter than a third of a period at tt, ss and ff while pd and
+   run toggled with clk high and with clk low.
+
+Cause
+   Shown in the same runs. pd cleared the enable latch at once, so pd
+   rising while clk was high cut clkq, clkd and clkr in mid-pulse. pd
+   rising while clk was low let a 0.5 ns glitch through on clkq and clkd,
+   because clkn fell before the inverted enable rose.
+
+Fix
+   The input gate is a NAND of clk and the enable, and the enable is
+   latched only while clk is low, so every stage sees clk low while it
+   changes. Run ``clkbuf`` then gave no runts at tt, ss, ff and at the four
+   supply and temperature crossings (row ``clock_runts``).
+
+10. DAC reference switches made before they broke
+==================================================
+
+Failure
+   Each DAC element edge pulled a 6.0 mA peak from vrefp at tt and dipped
+   it by 60 mV through its 10 ohm, with 1.14 pC more charge per rising
+   edge, in a transient of the DAC alone driven by 0.1 ns data edges into
+   4.5 kohm and 20 fF at each virtual ground.
+
+Cause
+   Both switches of a side were driven from separate inverter chains with
+   matched delays, so for a moment the vrefp PMOS and the vrefn NMOS of one
+   side conducted together.
+
+Fix
+   Each element is driven by two cross-coupled NOR gates, as the chopper
+   phases are. A NOR rises only after the other has fallen, so a vrefn
+   switch closes only after the vrefp switch on its side has opened, by
+   60 ps at tt, 147 ps at ss and 40 ps at ff. The peak fell to 3.3 mA at tt
+   (2.3 mA at ss, 3.9 mA at ff) and the charge per rising edge to 0.54 pC.
+   What remains is gate coupling of the 300 um PMOS switches. The NOR's
+   three-high PMOS stack made the element 0.40 ns slower at tt (0.61 ns at
+   ss, 0.32 ns at ff), which is counted in the loop delay of the loop sweep.
+   pda now pulls every NOR low, so the power-down inverter went, and the
+   DAC holds 60 MOSFETs instead of 68.
+
+11. PSRR bench ran both trim codes at code 0
+=============================================
+
+Failure
+   The first int1_psrr deck with two trim codes gave the same signal gain
+   (30.85 dB) at codes 0 and 15, where code 15 adds 37.5 % to C1 and
+   should cost 2.8 dB at 100 kHz.
+
+Cause
+   The trim source was changed with ``alter``, and the ``reset`` that makes
+   ``alterparam`` act rebuilds the circuit from the deck, which undid it.
+
+Fix
+   The trim level is a deck parameter changed with ``alterparam``. Code 15
+   then gave 28.11 dB against 30.85 dB at code 0. The noise bench uses the
+   same form.
+
+12. XSPICE devices tighten the time-step control
+=================================================
+
+Failure
+   Run ``time50`` at tt (143 clocks, wake included) took 170 accepted and
+   67 rejected time points per clock on the first landed circuit, and 184
+   and 71 with the trim hardware, about four Newton iterations each. The
+   converting clocks hold four bursts of short steps (clk rising with the
+   comparators, clkr with the DAC, clk falling, the controller's outputs).
+
+Cause
+   Every deck that holds the controller in d_cosim prints "Reducing trtol
+   to 1 for xspice 'A' devices": ngspice divides the truncation-error
+   tolerance by seven for the whole circuit as soon as any XSPICE device is
+   present. A run of ``time50`` at tt with the default restored
+   (``set xtrtol=7``) took 60460 Newton iterations against 134169, and
+   120 s of CPU against 319 s.
+
+Fix
+   None. Restoring the default would loosen the tolerance that every
+   recorded whole-circuit figure was simulated with, so the decks keep it.
+   The finding is recorded for a later decision backed by the accuracy
+   check of record 3.

@@ -83,10 +83,9 @@ in ``signoff/pending``.
      - An 850 µm² DAC unit matches to 0.071 %, not 0.05 %.
      - minor
      - The unit is one 5.73 µm res_high_po strip of about 1500 µm².
-     - Pending. The kit's res_high_po mismatch coefficient gives about
-       0.095 % (1σ) for this unit, not 0.053 %, so the figure is open
-       (``dac_matching`` in ``signoff/pending``) until the model's mismatch
-       run sets the budget.
+     - dac_match, row ``dac_unit_match`` (1σ of 16 samples at tt against
+       0.053 %). It gave 0.056 %, so the row stands in ``signoff/pending``
+       until the model's mismatch run sets the budget.
    * - R10
      - convert and agree at 0.6 s to 1.5 s of CPU a clock meet the 30-minute
        run cap.
@@ -119,8 +118,8 @@ Both were checked and held for the plan.
      - blocks SNDR
      - A trim of C1 and C2 in the first circuit, and rows that combine low
        and high RC with slow, typical and fast transistors.
-     - Still open. The trim and the cross corners are not built, and stand
-       in ``signoff/pending``.
+     - The trim is built (V1 below). rc_cal and wake show the code, and the
+       RC crossings run in ``make crossed``.
    * - S2
      - A fast, low-RC die at 1.62 V swings int1 by ±0.7 V per side around
        0.81 V, which leaves 0.11 V across an output device.
@@ -133,3 +132,153 @@ Both were checked and held for the plan.
 The check of S1 is a linearised loop calculation with quantizer gain 1. It
 gives |z| = 1.017 at 0.20 Ts and 1.037 at 0.21 Ts of delay, against 0.74 at
 typical RC with 0.15 Ts.
+
+3. Review of the first landing
+==============================
+
+The first landed design was read block by block, and its fast-corner and
+power-down figures were checked with short runs of single blocks. The table
+gives each finding with the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ff, Ru·C1 is ×0.785 and R2·C2 ×0.777, so k1 and k2 rise to 2.17
+       and 1.64 while the loop delay stays near 0.2 Ts. The loop then gives
+       53 % to 58 % outer codes and 55 dB to 61 dB over 9600 codes, and
+       convert gave 50.3 dB.
+     - blocks convert at ff
+     - RC calibration in wake against the clock (tatchop_rccal and the
+       controller's search) with one-sided banks in C1 and C2.
+     - rc_cal rows at every corner with 8 samples, wake (trim code
+       printed), convert at ff and ``low_rc_low_supply``, ``make
+       loop-sweep``
+   * - V2
+     - In power-down the DAC drew 2.24 µA at ff, 85 °C, 1.98 V, mostly
+       subthreshold current of six 8/0.15 pfet_01v8 in its middle
+       inverters, so pd_current gave 5.78 µA.
+     - blocks pd_current
+     - Off pull-ups that see the full supply in power-down are high-Vt or
+       0.18 µm long in the DAC, the clock buffer and the quantizer's static
+       paths.
+     - pd_current at ff with the controller as kit cells
+   * - V3
+     - quant_decision at ff applied 2 mV at the quantizer input, which is
+       1 mV at the comparator, at default tolerances that move the found
+       threshold by up to 1.6 mV.
+     - bench artefact
+     - The steps are centred and sized at the comparator, and the decision
+       run uses reltol = 1e-5 and vntol = 1e-8.
+     - quant, row ``quant_decision``
+   * - V4
+     - The DAC's reference switches made before they broke. Each element
+       edge pulled a 6.3 mA spike from vrefp and 0.91 pC more charge.
+     - costs margin
+     - Each element is driven by two cross-coupled NOR gates, so a vrefn
+       switch closes only after the vrefp switch on its side has opened.
+     - DAC-alone edge run in design note 10, convert rows
+   * - V5
+     - convert runs at reltol = 1e-3 with bypass, and the same settings
+       moved a 0.75 V node by about 1.5 mV in the quantizer ramp.
+     - accuracy
+     - A 200-clock piece at reltol = 1e-4 without bypass is compared with
+       the CI settings before the first code that differs.
+     - ``make accuracy``, recorded in the design notes
+   * - V6
+     - int1_psrr fed OTA1 from an ideal 20 µA source, which left out the
+       bias block's own supply sensitivity.
+     - bench fixture
+     - The bench takes ibias1 and vcmo from tatchop_bias, with int2's bias
+       diode as its other load.
+     - int1_psrr, 8 samples at every corner
+   * - V7
+     - A 960-code record of a deterministic loop is set by its quantization
+       tones. Windows of an ideal loop spread from 56 dB to 69 dB, so one
+       convert figure says little about the circuit.
+     - reading of results
+     - The convert rows keep their record. ``make loop-sweep`` prints the
+       ideal loop's long record beside the median and worst 960-code window
+       over start states at each pairing of RC and measured delay.
+     - ``make loop-sweep``, recorded in the design notes
+
+4. Review of the calibration change
+===================================
+
+The RC calibration was reviewed before it was built, and the plan was
+checked once more against the sign-off command. The table gives each finding
+that held and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A StrongARM alone kicks 0.2 pC to 0.27 pC into the 8.75 pF replica
+       and its divider tap, 23 mV to 31 mV against 3.6 mV for 1 % of RC.
+     - blocks rc_cal
+     - A static preamplifier stands ahead of the latch.
+     - rc_cal
+   * - C2
+     - A trim to nominal costs a slow die its tolerance of delay (60.1 dB
+       at 0.30 Ts against 64 dB untrimmed).
+     - costs SNDR at ss
+     - The banks only add capacitance, so a slow die keeps code 0.
+     - rc_cal (code 0 at ss), convert at ss, ``make loop-sweep``
+   * - C3
+     - A two-sided 4-bit bank with 3.5 % steps rounded one sample in four
+       down to ×0.954 at ss and ran out of range at low R and C, cold.
+     - blocks rc_cal
+     - One-sided bank in 2.5 % steps up to ×1.375. The search keeps the
+       largest code below nominal plus one step, which is the smallest code
+       not below nominal.
+     - rc_cal rows, 8 samples at every corner
+   * - C4
+     - Nothing carried the trim code into int1 and int2.
+     - blocks the model
+     - trim[3:0] is a port of int1, int2 and the replica.
+     - wake (trim code printed), stab_int1, stab_int2, int1_noise and
+       int1_psrr at codes 0 and 15
+   * - C5
+     - The trim hardware adds devices to every convert run, and the plan
+       holds at least twelve whole-circuit transients a pass.
+     - CI time
+     - One convert run with the trim hardware is timed and the profile is
+       recorded before the count is trusted.
+     - time50 and the CI record in the design notes
+   * - W3
+     - With RC trimmed, the ideal loop gives 67 dB at 0.15 Ts but 58 dB at
+       0.3 Ts, so pairing matters.
+     - reading of results
+     - The locked corners' pairings bind, and crossings are recorded.
+     - ``make loop-sweep``, ``make crossed``
+   * - W4
+     - A row's ``at`` sets supply, temperature and parameters only, so an RC
+       crossing needs a corner of its own.
+     - CI scope
+     - RC crossings run from corners/crossed.toml, outside signoff/.
+     - ``make crossed``
+   * - W5
+     - The averaging network doubles a comparator's offset at the quantizer
+       input, so mismatch samples of the threshold row fail by construction.
+     - bench scope
+     - The threshold row stays at nominal, and the offset has rows of its
+       own at the comparator with statistic ``3sigma``.
+     - quant, quant_offset rows
+   * - W6
+     - Benches without a calibration would run at no defined code.
+     - bench scope
+     - Such benches run codes 0 and 15 and keep the worse figure, and
+       rc_cal holds R2 and C2 with its bank to print R2·C2.
+     - stab_int1, stab_int2, int1_noise, int1_psrr, rc_cal

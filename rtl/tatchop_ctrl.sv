@@ -1,22 +1,29 @@
 // ----------------------------------------------------------------------------
-// tatchop_ctrl.sv     Chopper clocks, wake-up and output code
+// tatchop_ctrl.sv     Chopper clocks, wake-up, RC calibration and code
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module tatchop_ctrl #(
-    parameter int WAKE_CYCLES = 80
+    parameter int WAKE_CYCLES = 80,
+    parameter int CAL_START   = 40
 ) (
     input  logic       clkd,
     input  logic       pd,
     input  logic [2:0] d,
+    input  logic       dcal,
     output logic       pda,
     output logic       run,
     output logic       chop_a,
     output logic       chop_b,
     output logic       chop_c,
     output logic [1:0] code,
-    output logic       ready
+    output logic       ready,
+    output logic       cal_en,
+    output logic       cal_reset,
+    output logic       cal_charge,
+    output logic       cal_strobe,
+    output logic [3:0] trim
 );
 
     typedef enum logic [1:0] {
@@ -26,6 +33,8 @@ module tatchop_ctrl #(
     } state_t;
 
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
+    localparam int SLOT       = 8;
+    localparam int CAL_END    = CAL_START + 4 * SLOT;
 
     state_t                state;
     logic                  pd_meta;
@@ -68,6 +77,47 @@ module tatchop_ctrl #(
                 default:
                     state <= SLEEP;
             endcase
+        end
+    end
+
+    // calibration slot decode
+    // Each trim bit, most significant first, gets eight periods: reset for
+    // two, charge for exactly four, hold for one and strobe for one.
+    logic       slot_on;
+    logic [2:0] slot_step;
+    logic [1:0] slot_bit;
+    logic [1:0] strobe_bit;
+    int         slot_offset;
+
+    always_comb begin
+        slot_offset = int'(wake_count) - CAL_START;
+        slot_on     = (state == WAKE) && slot_offset >= 0 && slot_offset < 4 * SLOT;
+        slot_step   = 3'(slot_offset % SLOT);
+        slot_bit    = 2'(3 - slot_offset / SLOT);
+    end
+
+    // RC calibration
+    // The bit under test is set as its slot opens and cleared at the end of
+    // its strobe when dcal says the replica is no longer below target, so the
+    // search ends on the largest code whose RC product is below target.
+    always_ff @(negedge clkd or posedge pd) begin
+        if (pd) begin
+            cal_en     <= 1'b0;
+            cal_reset  <= 1'b0;
+            cal_charge <= 1'b0;
+            cal_strobe <= 1'b0;
+            strobe_bit <= 2'd0;
+            trim       <= 4'd0;
+        end else begin
+            cal_en     <= (state == WAKE) && slot_offset < 4 * SLOT;
+            cal_reset  <= slot_on && slot_step < 3'd2;
+            cal_charge <= slot_on && slot_step >= 3'd2 && slot_step < 3'd6;
+            cal_strobe <= slot_on && slot_step == 3'd7;
+            strobe_bit <= slot_bit;
+            if (cal_strobe && !dcal)
+                trim[strobe_bit] <= 1'b0;
+            if (slot_on && slot_step == 3'd0)
+                trim[slot_bit] <= 1'b1;
         end
     end
 

@@ -179,7 +179,8 @@ Cw_kd      kd      vss  2f
 * First integrator
 * ============================================================================
 
-.subckt tatchop_int1 vinp vinn vgp vgn outp outn chop_a chop_b chop_c run ibias vcmo vdd vss
+.subckt tatchop_int1 vinp vinn vgp vgn outp outn chop_a chop_b chop_c run trim3 trim2 trim1 trim0
++ ibias vcmo vdd vss
 
 * R1, 4.5 kOhm
 XR1p   vinp    vgp     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
@@ -188,6 +189,49 @@ XR1n   vinn    vgn     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
 * C1, 8.75 pF
 XC1p   vgp     outn          sky130_fd_pr__cap_mim_m3_1      w=66   l=66
 XC1n   vgn     outp          sky130_fd_pr__cap_mim_m3_1      w=66   l=66
+
+* C1 bank, 2.5 % of C1 a unit, binary by unit count
+* The switches sit at the virtual grounds, where the swing is least, and an
+* open bit leaves its units floating on the output. Switch widths follow the
+* bit, so every bit settles with the same time constant (about 0.25 ns at ss).
+XMsw0p vgp     trim0   b0p   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
+XCb0p0  b0p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw1p vgp     trim1   b1p   vss   sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58   as=0.58   pd=5.16   ps=5.16
+XCb1p0  b1p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb1p1  b1p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw2p vgp     trim2   b2p   vss   sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XCb2p0  b2p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2p1  b2p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2p2  b2p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2p3  b2p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw3p vgp     trim3   b3p   vss   sky130_fd_pr__nfet_01v8      w=8    l=0.15  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XCb3p0  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p1  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p2  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p3  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p4  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p5  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p6  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3p7  b3p     outn          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw0n vgn     trim0   b0n   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
+XCb0n0  b0n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw1n vgn     trim1   b1n   vss   sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58   as=0.58   pd=5.16   ps=5.16
+XCb1n0  b1n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb1n1  b1n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw2n vgn     trim2   b2n   vss   sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XCb2n0  b2n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2n1  b2n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2n2  b2n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb2n3  b2n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XMsw3n vgn     trim3   b3n   vss   sky130_fd_pr__nfet_01v8      w=8    l=0.15  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XCb3n0  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n1  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n2  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n3  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n4  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n5  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n6  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
+XCb3n7  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
 
 Xota   vgp vgn outp outn cms cms chop_a chop_b chop_c ibias vcmo vdd vss tatchop_int1_ota
 
@@ -204,5 +248,13 @@ XMrgp  vgp     run     vgn   vdd   sky130_fd_pr__pfet_01v8      w=8    l=0.15  a
 * wire loads
 Cw_cms    cms    vss  5f
 Cw_run_b  run_b  vss  2f
+Cw_b0p    b0p    vss  1f
+Cw_b1p    b1p    vss  1f
+Cw_b2p    b2p    vss  2f
+Cw_b3p    b3p    vss  3f
+Cw_b0n    b0n    vss  1f
+Cw_b1n    b1n    vss  1f
+Cw_b2n    b2n    vss  2f
+Cw_b3n    b3n    vss  3f
 
 .ends tatchop_int1

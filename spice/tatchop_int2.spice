@@ -4,7 +4,7 @@
 * Junction geometry of every MOSFET, one finger: ad = as = 0.29*w,
 * pd = ps = 2*(w + 0.58).
 
-.subckt tatchop_int2 inp inn outp outn run ibias vcmo vdd vss
+.subckt tatchop_int2 inp inn outp outn run trim3 trim2 trim1 trim0 ibias vcmo vdd vss
 
 * ----------------------------------------------------------------------------
 * Integrator network
@@ -19,6 +19,46 @@ xc2p    vgp2  zp         sky130_fd_pr__cap_mim_m3_1      w=47.2 l=47.2
 xc2n    vgn2  zn         sky130_fd_pr__cap_mim_m3_1      w=47.2 l=47.2
 xrzp    zp    outn  vss  sky130_fd_pr__res_high_po_1p41  l=50.5
 xrzn    zn    outp  vss  sky130_fd_pr__res_high_po_1p41  l=50.5
+
+* C2 bank, 2.5 % of C2 a unit, switched at the virtual grounds
+xsw0p  vgp2  trim0 b0p   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15  ad=0.145 as=0.145 pd=2.16  ps=2.16
+xcb0p0  b0p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw1p  vgp2  trim1 b1p   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+xcb1p0  b1p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb1p1  b1p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw2p  vgp2  trim2 b2p   vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15  ad=0.58  as=0.58  pd=5.16  ps=5.16
+xcb2p0  b2p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2p1  b2p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2p2  b2p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2p3  b2p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw3p  vgp2  trim3 b3p   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.15  ad=1.16  as=1.16  pd=9.16  ps=9.16
+xcb3p0  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p1  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p2  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p3  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p4  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p5  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p6  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3p7  b3p   zp         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw0n  vgn2  trim0 b0n   vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15  ad=0.145 as=0.145 pd=2.16  ps=2.16
+xcb0n0  b0n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw1n  vgn2  trim1 b1n   vss  sky130_fd_pr__nfet_01v8      w=1   l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+xcb1n0  b1n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb1n1  b1n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw2n  vgn2  trim2 b2n   vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15  ad=0.58  as=0.58  pd=5.16  ps=5.16
+xcb2n0  b2n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2n1  b2n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2n2  b2n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb2n3  b2n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xsw3n  vgn2  trim3 b3n   vss  sky130_fd_pr__nfet_01v8      w=4   l=0.15  ad=1.16  as=1.16  pd=9.16  ps=9.16
+xcb3n0  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n1  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n2  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n3  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n4  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n5  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n6  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
+xcb3n7  b3n   zn         sky130_fd_pr__cap_mim_m3_1      w=7.46 l=7.46
 
 * ----------------------------------------------------------------------------
 * Reset
@@ -122,5 +162,13 @@ cw_pb     pb     vss  10f
 cw_pr     pr     vss  3f
 cw_ibias  ibias  vss  10f
 cw_runb   runb   vss  5f
+cw_b0p    b0p    vss  1f
+cw_b1p    b1p    vss  1f
+cw_b2p    b2p    vss  1f
+cw_b3p    b3p    vss  2f
+cw_b0n    b0n    vss  1f
+cw_b1n    b1n    vss  1f
+cw_b2n    b2n    vss  1f
+cw_b3n    b3n    vss  2f
 
 .ends tatchop_int2

@@ -26,6 +26,7 @@ from measure import (  # noqa: E402
     sample_codes,
     sine_fit,
     threshold_error_pct,
+    trim_code,
     worst_decision,
     sndr_db,
 )
@@ -415,3 +416,42 @@ def test_read_figures(tmp_path):
         read_figures(log)
     with pytest.raises(MeasureError):
         read_figures(tmp_path / "absent.log")
+
+
+# ----------------------------------------------------------------------------
+# Trim code
+# ----------------------------------------------------------------------------
+
+def trim_waves(code, vdd=1.8, at=1e-6):
+    time = np.linspace(0, 2e-6, 201)
+    bits = [np.where(time >= at, vdd * ((code >> bit) & 1), 0.0) for bit in (3, 2, 1, 0)]
+    return time, bits
+
+
+@pytest.mark.parametrize("code", [0, 1, 8, 11, 15])
+def test_trim_code_known_answer(code):
+    time, bits = trim_waves(code)
+    assert trim_code(time, bits, 1.8, 1.5e-6) == code
+
+
+def test_trim_code_is_most_significant_first():
+    time, bits = trim_waves(0b0001)
+    assert trim_code(time, bits[::-1], 1.8, 1.5e-6) == 0b1000
+
+
+def test_trim_code_before_the_search_is_zero():
+    time, bits = trim_waves(13)
+    assert trim_code(time, bits, 1.8, 0.5e-6) == 0
+
+
+def test_trim_code_fails_between_levels():
+    time, bits = trim_waves(15)
+    bits[2] = bits[2] * 0.5
+    with pytest.raises(MeasureError):
+        trim_code(time, bits, 1.8, 1.5e-6)
+
+
+def test_trim_code_fails_outside_the_run():
+    time, bits = trim_waves(3)
+    with pytest.raises(MeasureError):
+        trim_code(time, bits, 1.8, 3e-6)

@@ -89,9 +89,21 @@ def noise_case(path_a="xpa", corner=4e-9, plain_level=3e-9):
     return vectors, math.sqrt(expected_output) / 2
 
 
+def write_codes(folder, vectors, louder=None):
+    """The same case at trim codes 0 and 15, or a noisier plain device at one code."""
+    for code in (0, 15):
+        case = dict(vectors)
+        if code == louder:
+            plain = "onoise.m.xint1.xota.xmop.msky130_fd_pr__nfet_01v8"
+            case[plain] = 10 * case[plain]
+            case["onoise_spectrum"] = np.sqrt(vectors["onoise_spectrum"] ** 2 + 99 * vectors[plain] ** 2)
+            case["inoise_spectrum"] = case["onoise_spectrum"] / 2
+        write_raw(folder / f"int1_noise_code{code}.raw", case)
+
+
 def test_noise_post_known_answer(tmp_path):
     vectors, expected = noise_case()
-    write_raw(tmp_path / "int1_noise.raw", vectors)
+    write_codes(tmp_path, vectors)
     code, figures, error = run_post("int1_noise_post.py", tmp_path)
     assert code == 0, error
     assert figures["vn_20k_nv"] == pytest.approx(expected * 1e9, rel=0.01)
@@ -100,7 +112,7 @@ def test_noise_post_known_answer(tmp_path):
 
 def test_noise_post_tells_path_a_from_path_c(tmp_path):
     vectors, expected = noise_case(path_a="xpc")
-    write_raw(tmp_path / "int1_noise.raw", vectors)
+    write_codes(tmp_path, vectors)
     code, figures, error = run_post("int1_noise_post.py", tmp_path)
     assert code == 0, error
     assert figures["vn_20k_nv"] > expected * 1e9 * 1.02
@@ -109,7 +121,7 @@ def test_noise_post_tells_path_a_from_path_c(tmp_path):
 def test_noise_post_fails_when_a_device_is_missing(tmp_path):
     vectors, _ = noise_case(plain_level=3e-6)
     del vectors["onoise.m.xint1.xota.xmop.msky130_fd_pr__nfet_01v8"]
-    write_raw(tmp_path / "int1_noise.raw", vectors)
+    write_codes(tmp_path, vectors)
     code, _, error = run_post("int1_noise_post.py", tmp_path)
     assert code != 0
     assert "adds to" in error
@@ -118,6 +130,26 @@ def test_noise_post_fails_when_a_device_is_missing(tmp_path):
 def test_noise_post_fails_without_file(tmp_path):
     code, _, _ = run_post("int1_noise_post.py", tmp_path)
     assert code != 0
+
+
+def test_noise_post_fails_with_one_code_missing(tmp_path):
+    vectors, _ = noise_case()
+    write_codes(tmp_path, vectors)
+    (tmp_path / "int1_noise_code15.raw").unlink()
+    code, _, _ = run_post("int1_noise_post.py", tmp_path)
+    assert code != 0
+
+
+@pytest.mark.parametrize("louder", [0, 15])
+def test_noise_post_keeps_the_noisier_code(tmp_path, louder):
+    vectors, expected = noise_case()
+    write_codes(tmp_path, vectors, louder=louder)
+    code, figures, error = run_post("int1_noise_post.py", tmp_path)
+    assert code == 0, error
+    quieter = 15 - louder
+    assert figures[f"vn_20k_code{quieter}_nv"] == pytest.approx(expected * 1e9, rel=0.01)
+    assert figures[f"vn_20k_code{louder}_nv"] > expected * 1e9 * 1.2
+    assert figures["vn_20k_nv"] == figures[f"vn_20k_code{louder}_nv"]
 
 
 # ----------------------------------------------------------------------------

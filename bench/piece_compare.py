@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# piece_compare.py     Integrator outputs at two simulator settings
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure import PD_FALL, PERIOD, MeasureError, read_named_columns, record_window, sample_codes
+
+OUTPUTS = {
+    "int1": ("v(xdut.xcore.out1p)", "v(xdut.xcore.out1n)"),
+    "int2": ("v(xdut.xcore.out2p)", "v(xdut.xcore.out2n)"),
+}
+CLOCKS = 200
+
+
+def codes_of(table, vdd):
+    start, _, _ = record_window(table["time"], table["v(ready)"], vdd, PD_FALL, 0, CLOCKS)
+    return start, sample_codes(table["time"], table["v(code1)"], table["v(code0)"], vdd, start, CLOCKS)
+
+
+def compare(loose, tight, vdd):
+    """Largest output difference before the first code that differs.
+
+    Returns the number of equal codes and, for each integrator, the largest
+    difference in volts of either output node up to the clock edge that
+    decided the first differing code (or the whole run when none differs).
+    """
+    start_loose, codes_loose = codes_of(loose, vdd)
+    start_tight, codes_tight = codes_of(tight, vdd)
+    if start_loose != start_tight:
+        raise MeasureError(f"ready rose in period {start_loose} at one setting and {start_tight} at the other")
+    differ = np.nonzero(codes_loose != codes_tight)[0]
+    equal = int(differ[0]) if differ.size else CLOCKS
+    # Code k is the decision of the rising edge one period before it is read.
+    until = (start_loose + equal - 1) * PERIOD if differ.size else loose["time"][-1]
+    time = loose["time"][loose["time"] <= until]
+    worst = {}
+    for name, nodes in OUTPUTS.items():
+        worst[name] = max(
+            float(np.max(np.abs(np.interp(time, tight["time"], tight[node]) - loose[node][: time.size])))
+            for node in nodes
+        )
+    return equal, worst
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("loose", help="run folder of the piece bench")
+    parser.add_argument("tight", help="run folder of the piece_tight bench")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    options = parser.parse_args()
+    try:
+        loose = read_named_columns(os.path.join(options.loose, "piece.txt"))
+        tight = read_named_columns(os.path.join(options.tight, "piece.txt"))
+        equal, worst = compare(loose, tight, options.vdd)
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"piece_compare: {error}")
+    print(f"equal_codes = {equal}")
+    for name, difference in worst.items():
+        print(f"{name}_difference_mv = {difference * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()
