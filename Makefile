@@ -53,11 +53,11 @@ crossed: all
 # ideal loop at the locked pairings of RC and measured delay, and crossings
 # Delays are clkr, the retiming latch (0.2 ns taken), the DAC and both OTAs'
 # closed-loop poles from the block benches at each corner's temperature.
-LOOP_CASES := --case tt:1.01:1.01:0.237 --case ss:1.24:1.26:0.245 \
-              --case ff:1.02:1.015:0.243 --case ff_untrimmed:0.785:0.777:0.243 \
-              --case ff_one_code_low:0.995:0.99:0.243 --case ss_lowrc_trim:1.02:1.015:0.245 \
-              --case tt_highrc:1.24:1.26:0.237 --case nominal_0.15:1:1:0.15 \
-              --case nominal_0.20:1:1:0.20 --case nominal_0.30:1:1:0.30 --case high_0.30:1.24:1.26:0.30
+LOOP_CASES := --case tt:1.003:1.007:0.237 --case ss:1.238:1.236:0.245 \
+              --case ff:1.004:1.013:0.243 --case ff_untrimmed:0.785:0.777:0.243 \
+              --case ff_one_code_low:0.982:0.991:0.243 --case ss_lowrc_trim:1.004:1.013:0.245 \
+              --case tt_highrc:1.238:1.236:0.237 --case nominal_0.15:1:1:0.15 \
+              --case nominal_0.20:1:1:0.20 --case nominal_0.30:1:1:0.30 --case high_0.30:1.238:1.236:0.30
 loop-sweep:
 	cd bench && $(PYTHON) loop_sweep.py $(LOOP_CASES)
 

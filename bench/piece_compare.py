@@ -18,31 +18,35 @@ OUTPUTS = {
 CLOCKS = 200
 
 
-def codes_of(table, vdd):
-    start, _, _ = record_window(table["time"], table["v(ready)"], vdd, PD_FALL, 0, CLOCKS)
-    return start, sample_codes(table["time"], table["v(code1)"], table["v(code0)"], vdd, start, CLOCKS)
+def codes_of(table, vdd, clocks):
+    start, _, _ = record_window(table["time"], table["v(ready)"], vdd, PD_FALL, 0, clocks)
+    return start, sample_codes(table["time"], table["v(code1)"], table["v(code0)"], vdd, start, clocks)
 
 
-def compare(loose, tight, vdd):
+def compare(loose, tight, vdd, clocks=CLOCKS):
     """Largest output difference before the first code that differs.
 
     Returns the number of equal codes and, for each integrator, the largest
-    difference in volts of either output node up to the clock edge that
-    decided the first differing code (or the whole run when none differs).
+    difference in volts of either output node from the first code up to the
+    clock edge that decided the first differing code (or the end of the run
+    when none differs).
     """
-    start_loose, codes_loose = codes_of(loose, vdd)
-    start_tight, codes_tight = codes_of(tight, vdd)
+    start_loose, codes_loose = codes_of(loose, vdd, clocks)
+    start_tight, codes_tight = codes_of(tight, vdd, clocks)
     if start_loose != start_tight:
         raise MeasureError(f"ready rose in period {start_loose} at one setting and {start_tight} at the other")
     differ = np.nonzero(codes_loose != codes_tight)[0]
-    equal = int(differ[0]) if differ.size else CLOCKS
+    equal = int(differ[0]) if differ.size else clocks
     # Code k is the decision of the rising edge one period before it is read.
     until = (start_loose + equal - 1) * PERIOD if differ.size else loose["time"][-1]
-    time = loose["time"][loose["time"] <= until]
+    # The integrators float in power-down, so the comparison starts at the
+    # first code, with both loops closed.
+    inside = (loose["time"] >= start_loose * PERIOD) & (loose["time"] <= until)
+    time = loose["time"][inside]
     worst = {}
     for name, nodes in OUTPUTS.items():
         worst[name] = max(
-            float(np.max(np.abs(np.interp(time, tight["time"], tight[node]) - loose[node][: time.size])))
+            float(np.max(np.abs(np.interp(time, tight["time"], tight[node]) - loose[node][inside])))
             for node in nodes
         )
     return equal, worst
@@ -53,11 +57,12 @@ def main():
     parser.add_argument("loose", help="run folder of the piece bench")
     parser.add_argument("tight", help="run folder of the piece_tight bench")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--clocks", type=int, default=CLOCKS)
     options = parser.parse_args()
     try:
         loose = read_named_columns(os.path.join(options.loose, "piece.txt"))
         tight = read_named_columns(os.path.join(options.tight, "piece.txt"))
-        equal, worst = compare(loose, tight, options.vdd)
+        equal, worst = compare(loose, tight, options.vdd, options.clocks)
     except (MeasureError, KeyError) as error:
         sys.exit(f"piece_compare: {error}")
     print(f"equal_codes = {equal}")

@@ -66,8 +66,8 @@ option reltol=1e-5 vntol=1e-8
 * ----------------------------------------------------------------------------
 * Bisection of each comparator's threshold
 * ----------------------------------------------------------------------------
-* The source window of +-96 mV is +-48 mV at the comparator, over ten
-* times the sigma of these input pairs, and eight passes resolve 0.4 mV.
+* The source window of +-96 mV is +-48 mV at the comparator, four times
+* the widest offset sigma met (ff), and eight passes resolve 0.4 mV there.
 let nominal = 0*vector(3)
 let nominal[0] = -0.2369
 let nominal[2] = 0.2369

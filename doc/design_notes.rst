@@ -166,28 +166,32 @@ Attempt 2
    its clocks stopped at. Run ``pd_current`` at ff gave 1.51 uA, and the
    references drew 0.05 uA. Kept.
 
-8. SNDR below 54 dB at the fast corner (open)
-==============================================
+8. SNDR below 54 dB at the fast corner
+=======================================
 
 Failure
    Run ``convert`` (960 codes, schematic) gave 62.3 dB at tt and 60.8 dB
-   at ss but 50.3 dB at ff. At ff with vdd = 1.62 V it gave 52.4 dB. The
-   signal came out at -6.1 dBFS in both, so the loop converts and its gain
-   is right.
+   at ss but 50.3 dB at ff, and 52.4 dB at ff with vdd = 1.62 V. The
+   signal came out at -6.1 dBFS, so the loop converted with the right
+   gain, but codes 0 and 3 came 550 times in 960 against 256 at tt.
 
 Cause
-   Not found. The spectra of the recorded codes differ from tt in three
-   ways. The lowest in-band bin (33 kHz) holds -54 dBc against -82 dBc at
-   tt, the second and third harmonics rise to -62 dBc (tt -77 and -69 dBc),
-   and the outer codes 0 and 3 come about twice as often (550 of 960
-   against 256 at tt). The suspects are the outer comparators, which
-   missed every 2 mV decision at ff in run ``quant``, and the loop at
-   RC x0.78, whose larger gain widens the second integrator's swing and
-   whose margin falls as the delay grows (design review S1).
+   The loop, not the quantizer. A DC run at ff gave R1 = 3.99 kohm and
+   Ru = 13.2 kohm, so Ru.C1 was x0.785 and R2.C2 x0.777 of nominal and k1
+   and k2 rose to 2.17 and 1.64, while the loop delay stayed near 0.24 Ts
+   (record R1). The ideal loop at that pairing gives 54.3 dB over a long
+   record with 71 % outer codes (``make loop-sweep``), and the outer
+   comparators' missed decisions were a bench artefact (note 6).
 
 Fix
-   None yet. Rows ``convert`` and ``low_rc_low_supply`` stand in
-   ``signoff/pending``.
+   C1 and C2 gained one-sided 4-bit banks in 2.5 % steps, and the controller
+   finds the code in wake against tatchop_rccal, a replica of Ru.C1, with the
+   clock as the time reference. Run ``rc_cal`` (8 samples a corner) found
+   code 11 or 12 at ff, 0 or 1 at tt and 0 at ss, with both products between
+   1.0016 and 1.2409 of nominal. Run ``convert`` then gave 63.54 dB at ff,
+   58.09 dB at tt and 59.47 dB at ss, and 64.00 dB at ff with
+   vdd = 1.62 V, with the tt figure inside the ideal loop's spread of
+   960-code windows (record R1).
 
 9. Clock buffer cut pulses when pd or run moved
 ================================================
@@ -271,7 +275,201 @@ Cause
    120 s of CPU against 319 s.
 
 Fix
-   None. Restoring the default would loosen the tolerance that every
-   recorded whole-circuit figure was simulated with, so the decks keep it.
-   The finding is recorded for a later decision backed by the accuracy
-   check of record 3.
+   None. Restoring the default loosens the tolerance that every recorded
+   whole-circuit figure was simulated with, and the accuracy check of
+   record R5 showed what it costs: the same 200-clock piece with
+   ``set xtrtol=7`` parted from the tight run at its second code, with
+   int1's outputs 137 mV and int2's 185 mV away already. The decks keep
+   the tighter control.
+
+   Three changes that keep the tolerances were tried on ``time50`` at tt
+   and counted in Newton iterations, which the machine's load does not
+   move. A 1 ns step ceiling in place of 2 ns gave 137169 iterations
+   against 134169. Input and output delays of 0.1 ns on the controller's
+   bridges in place of 1 ns moved the controller's burst of short steps
+   next to the clock's falling edge but did not merge them (148905 against
+   144799) and were not kept. The trim hardware added 82 MOSFETs that are
+   static while converting, and the leaner quantizer and DAC removed 54,
+   and the count went from 134169 to 144799. CPU per clock is therefore not
+   cut by a quarter, and the CI time is held by the order of the long runs
+   (record R7).
+
+13. Calibration comparator kept its first decision
+===================================================
+
+Failure
+   In the first rc_cal runs (schematic, controls from PWL sources) dcal
+   never changed after the first strobe.
+
+Cause
+   The StrongARM behind the preamplifier had no reset on its outputs, so it
+   held its first decision through every later strobe.
+
+Fix
+   Reset switches on both StrongARM outputs, and buffer inverters between
+   them and the NOR latch for dcal. A latch hung directly on the outputs
+   had given 2 mV of hysteresis at the preamplifier input between rising
+   and falling ramps.
+
+14. Calibration preamplifier kicked the tap
+============================================
+
+Failure
+   With a PMOS preamplifier pair, body tied to source, the divider tap sat
+   at 0.6175 V during the hold against 0.6077 V at DC (tt), 10 mV against
+   the 3.6 mV that 1 % of RC moves the compared voltage. The same stage had
+   a gain of 2.3, and the offset spread over 8 samples was 2.26 mV (1σ).
+
+Cause
+   Suspected: gate-to-body capacitance of the pair, whose bodies follow the
+   moving tail, coupled the tail into the tap. No run isolated it.
+
+Fix
+   An nfet_01v8_lvt pair, w = 32 um, l = 2 um, in weak inversion with
+   100 kohm poly loads (gain about 10), and a 50 kohm tap divider. The
+   offset spread fell to 1.27 mV at tt, 1.29 mV at ss and 1.32 mV at ff
+   (8 samples), about 3.9 mV at 3σ against the 5 mV budget, and the tap
+   now moves about 1 mV while the replica charges and is back within
+   0.2 mV at the strobe. Minimum-length latch devices had leaked 0.2 uA at
+   ff, 85 C with cal_en low. At l = 0.5 um the block draws 0.18 nA there.
+   A 24 um charge switch made the replica read 1.7 % differently between
+   ss and ff, against 1.37 % at 8 um, from channel charge at opening (a
+   width sweep), so the switch is 8 um.
+
+15. Comparator offset over its budget (open)
+=============================================
+
+Failure
+   Run ``quant_offset`` (fixed-seed samples, schematic) put each
+   comparator's offset at the comparator, mean plus 3 sigma, at 28.9 mV,
+   17.9 mV and 19.6 mV at tt (16 samples) and up to 27.0 mV at ss and
+   33.2 mV at ff (8 samples), against the plan's 15 mV.
+
+Cause
+   A 10 mV threshold step on one device of a pair, at tt without mismatch,
+   moved the comparator's input by 0.74 of the step for the input pair, 0.44
+   for the latch NMOS and 0.22 for the latch PMOS, so the 5/0.35
+   pfet_01v8_lvt input pair (about 8.2 mV of threshold spread per device
+   from the kit's coefficient) dominates and the latch NMOS comes second.
+   These sensitivities moved between sizings, and full mismatch runs came
+   30 % to 40 % under what they predicted.
+
+Attempt 1
+   Input pair pfet_01v8 8/0.6 in place of the low-Vt 5/0.35, for half the
+   threshold spread per area. Run ``quant`` at ss (1.62 V, -40 C) made no
+   decision at all: the inputs sit near 0.66 V, which leaves too little gate
+   drive. Not kept.
+
+Attempt 2
+   Input pair 20/1.0 low-Vt, latch PMOS 4/0.15 to 8/0.5, latch NMOS 2/0.15
+   to 4/0.3. The offset at tt fell to 9.9 mV, 6.0 mV and 7.9 mV, but the
+   decision time at ss rose to 11.2 ns against 3 ns, suspected from the
+   larger gate load on the regenerating nodes. Not kept.
+
+Attempt 3
+   Input pair 16/0.8 low-Vt, latch unchanged. The offset was 14.9 mV at tt
+   and 10.7 mV at ss, and the ss decision 1.88 ns. At ff the comparators
+   showed 25 mV of offset without mismatch, with the sign opposite to the
+   previous decision, which moved the ff thresholds by up to 19.8 % and the
+   offset to 71.3 mV. The cause of that memory is suspected to be charge
+   left on the large input devices by the previous decision, not located.
+   Not kept.
+
+Fix
+   None. The 5/0.35 pair stays because it alone meets decision time and
+   thresholds at every corner (0.66 ns, 1.54 ns and 0.46 ns, thresholds
+   within 1.9 %). The rows ``quant_offset0`` to ``quant_offset2`` stand in
+   ``signoff/pending`` with the best figure, 14.9 mV at tt from attempt 3,
+   until the model sets the comparator's share of the budget. A preamplifier
+   would reach 15 mV at the cost of devices in the quantizer.
+
+==========
+ Records
+==========
+
+The records below are measurements kept for later work. Each names the run
+or make target that made it.
+
+R1. Ideal loop over RC product and delay
+=========================================
+
+``make loop-sweep`` runs the ideal loop of bench/loop_sweep.py (k1 = 1.7,
+k2 = 1.0, NRZ DAC, integrated exactly between DAC edges) at the pairings of
+the locked corners and at crossings. Each delay is clkr (run ``clkbuf``),
+0.2 ns taken for the retiming latch, the DAC from data to current (DAC-alone
+edge run of note 10) and the closed-loop poles of both OTAs from the GBW of
+runs ``stab_int1`` and ``stab_int2`` at the corner's temperature, with
+feedback factors 0.93 and 0.59. The RC products lie within the samples of
+run ``rc_cal`` at each corner (codes 0, 0 and 11). "960 med" and "960 min" are the median and worst SNDR of
+960-code windows, placed as convert places its record, over 24 start states
+of the integrators (seed 1). The table gives the long record of 32000 codes
+beside them.
+
+=================  ======  ======  =======  =======  =======  =======  =====
+Case               RC1     RC2     Delay    Long     960 med  960 min  Outer
+=================  ======  ======  =======  =======  =======  =======  =====
+tt                 1.003   1.007   0.237    64.7     61.8     51.5     0.32
+ss                 1.238   1.236   0.245    63.1     60.0     55.5     0.18
+ff, trimmed        1.004   1.013   0.243    64.6     63.1     55.8     0.33
+ff, untrimmed      0.785   0.777   0.243    54.3     51.6     44.8     0.71
+ff, one code low   0.982   0.991   0.243    64.3     58.8     51.2     0.35
+ss, low RC         1.004   1.013   0.245    64.8     57.2     51.5     0.34
+tt, high RC        1.238   1.236   0.237    61.6     61.3     55.1     0.18
+nominal            1.000   1.000   0.150    69.7     60.0     51.8     0.25
+nominal            1.000   1.000   0.200    68.1     64.1     51.7     0.29
+nominal            1.000   1.000   0.300    59.0     56.1     51.5     0.44
+high RC            1.238   1.236   0.300    64.1     61.8     55.6     0.23
+=================  ======  ======  =======  =======  =======  =======  =====
+
+Delays are in clock periods, SNDR in dB at -6 dBFS, 100 kHz, 10 kHz to
+500 kHz, and "Outer" is the share of codes 0 and 3. The loop delay
+measured this way is 0.24 Ts at every locked corner, so the trimmed loop
+holds 63.1 dB to 64.7 dB over a long record, and the untrimmed fast corner
+would give 54.3 dB. A single 960-code window of the ideal loop ranges from
+about 51 dB to 64 dB with the start state, so the convert rows' 54 dB can
+be missed by a circuit that is as good as the ideal loop.
+
+R2. Paths of the first integrator under mismatch
+=================================================
+
+Bench ``int1_paths`` holds int1's three chopped paths with their phase
+drivers, biased from tatchop_bias, with their outputs held at the second
+stage's gate voltage and a bench-only servo on the load gates. It prints each
+path's transconductance and input offset with the chopper straight and
+crossed. Runs ``int1_paths`` with 3 fixed-seed samples at tt, ss and ff
+(schematic) gave the table below, gm in uS and offsets in mV.
+
+======  ======  =====  =====  =====  ======  ======  ======
+Corner  Sample  gm a   gm b   gm c   vos a   vos b   vos c
+======  ======  =====  =====  =====  ======  ======  ======
+tt      1       543.3  545.1  543.7   1.076   1.215   1.651
+tt      2       520.4  521.1  526.4   0.545  -1.646   1.457
+tt      3       527.8  525.9  522.7  -0.913  -1.000  -2.375
+ss      1       499.2  501.5  499.5   1.117   1.264   1.700
+ss      2       465.4  466.7  473.4   0.631  -1.723   1.540
+ss      3       470.3  467.5  463.5  -1.013  -1.088  -2.481
+ff      1       591.6  592.9  591.9   1.036   1.166   1.606
+ff      2       575.7  576.0  580.6   0.462  -1.574   1.377
+ff      3       583.9  582.6  579.6  -0.817  -0.916  -2.277
+======  ======  =====  =====  =====  ======  ======  ======
+
+With the chopper crossed, each offset is the negative of the straight one
+within 0.4 uV and each gm equal within 0.4 uS. The run without mismatch at
+tt gives 509.1 uS for every path. Within a sample the paths' gm agree within
+1 %, while samples differ by 4 % to 7 %, which suggests mismatch in the
+shared bias (suspected, not isolated). The bench steps its input with ``op``
+because a ``dc`` sweep restarted every point with gmin stepping under
+signoff's start-up file (0.7 s a point), which a run without its
+``set ngbehavior=hsa`` line did not do.
+
+R3. First integrator frozen for drawing
+========================================
+
+tatchop_int1 as it stands in spice/tatchop_int1.spice is the netlist that the
+layout draws: three chopped paths, each with its phase driver, the two-stage
+OTA with its common-mode feedback, R1, C1 with its 4-bit bank of thirty unit
+capacitors, the reset switches and the ports vinp vinn vgp vgn outp outn
+chop_a chop_b chop_c run trim3 trim2 trim1 trim0 ibias vcmo vdd vss. It holds
+138 MOSFETs (63 nfet_01v8, 15 nfet_01v8_lvt, 49 pfet_01v8, 11
+pfet_01v8_lvt), 36 MIM capacitors and 7 res_high_po resistors, besides the
+estimated wire loads that the layout replaces.

@@ -30,10 +30,9 @@ Xctlo   tlo   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Input averaging
 * ----------------------------------------------------------------------------
 * Each comparator input is the mean of one int2 output and one tap, from
-* a pair of 50 kohm strips. The narrow strips keep the parasitic load low.
-* With the comparator's gate load the time constant is about 0.6 ns while
-* it resets and 2.6 ns while it evaluates, so the kickback of each decision
-* has settled long before the next clkq edge.
+* a pair of 50 kohm strips. The narrow strips keep the parasitic load low,
+* for a time constant of about 0.2 ns while the comparator resets and
+* 0.5 ns while it evaluates.
 
 * comparator 0
 Xr0ai   inp   a0    vss   sky130_fd_pr__res_high_po_0p35 l=49.2
@@ -67,9 +66,9 @@ Xr2bt   thi   b2    vss   sky130_fd_pr__res_high_po_0p35 l=49.2
 Xk0cn   ck0   clkq  vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk0cp   ck0   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk0t    tl0   ck0   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
-* input pair, 16/0.8 for offset, as large as the decision time at ss allows
-Xk0ip   x0    a0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
-Xk0in   y0    b0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
+Xk0ip   x0    a0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+Xk0in   y0    b0    tl0   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 * cross-coupled latch and minimum reset switches
 Xk0lp   on0   op0   x0    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk0ln   op0   on0   y0    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -84,9 +83,9 @@ Xk0rn   on0   ck0   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.14
 Xk1cn   ck1   clkq  vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk1cp   ck1   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk1t    tl1   ck1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
-* input pair, 16/0.8 for offset, as large as the decision time at ss allows
-Xk1ip   x1    a1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
-Xk1in   y1    b1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
+Xk1ip   x1    a1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+Xk1in   y1    b1    tl1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 * cross-coupled latch and minimum reset switches
 Xk1lp   on1   op1   x1    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk1ln   op1   on1   y1    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -101,9 +100,9 @@ Xk1rn   on1   ck1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.14
 Xk2cn   ck2   clkq  vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=5.16  ps=5.16
 Xk2cp   ck2   clkq  vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk2t    tl2   ck2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64  as=4.64  pd=33.16 ps=33.16
-* input pair, 16/0.8 for offset, as large as the decision time at ss allows
-Xk2ip   x2    a2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
-Xk2in   y2    b2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=0.8  ad=4.64  as=4.64  pd=33.16 ps=33.16
+* input pair, 5/0.35 as a compromise of offset and input load
+Xk2ip   x2    a2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
+Xk2in   y2    b2    tl2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=0.35 ad=1.45  as=1.45  pd=11.16 ps=11.16
 * cross-coupled latch and minimum reset switches
 Xk2lp   on2   op2   x2    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
 Xk2ln   op2   on2   y2    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16

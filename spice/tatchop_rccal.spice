@@ -11,7 +11,9 @@
 * Replica of Ru and C1
 * ----------------------------------------------------------------------------
 * The charge switch sits at the capacitor end of the strip, so the strip's
-* own capacitance is cut off with it and adds no charge after the window.
+* own capacitance is cut off with it. It is kept narrow because its
+* channel charge lands on the replica when it opens, and at 24 um that
+* moved the ff reading against tt more than its lower resistance gained.
 XRu     vrefp  ru     vss   sky130_fd_pr__res_high_po_5p73 l=263.3
 Xchg    ru     cal_charge top   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=17.16 ps=17.16
 Xrst    top    cal_reset  vrefn vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -41,10 +43,10 @@ Xcb37   b3     vrefn sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44
 * ----------------------------------------------------------------------------
 * Threshold tap
 * ----------------------------------------------------------------------------
-* About 100 kohm in all, switched off at the bottom with cal_en. The tap
-* sits at the voltage the replica reaches in 125 ns when its RC product
-* is 2.5 % above nominal, with the preamplifier's gate and the switches
-* in place.
+* About 50 kohm in all, switched off at the bottom with cal_en. The tap
+* sits where the replica ends its 125 ns charge when Ru*C1 is 2.5 % above
+* nominal, set by simulation at tt with the preamplifier's gate and the
+* switches in place.
 XRt     vrefp  tap    vss   sky130_fd_pr__res_high_po_5p73 l=359.95
 XRb     tap    tbot   vss   sky130_fd_pr__res_high_po_5p73 l=519.95
 Xten    tbot   cal_en vrefn vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
@@ -53,13 +55,14 @@ XCt     tap    vrefn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
-* Biased from cal_en itself through Rb, so nothing flows while it is low.
-* The loads are the same poly as Rb and keep the drop near 0.5 V.
+* Biased from cal_en itself, so nothing flows while it is low. The loads
+* are the same poly as the bias resistor and drop about 0.5 V.
 XRbias  cal_en nb     vss   sky130_fd_pr__res_high_po_0p35 l=215.2
 Xpbd    nb     nb     vss   vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.9   as=2.9   pd=21.16 ps=21.16
 Xptl    ptail  nb     vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=1    ad=5.8   as=5.8   pd=41.16 ps=41.16
 
-* input pair in weak inversion, sized for offset; its gate is part of the replica C
+* input pair in weak inversion, sized for offset
+* Its gate capacitance is part of the replica and is counted in the tap.
 Xpir    otop   top    ptail vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=2   ad=9.28  as=9.28  pd=65.16 ps=65.16
 Xpit    otap   tap    ptail vss  sky130_fd_pr__nfet_01v8_lvt w=32 l=2   ad=9.28  as=9.28  pd=65.16 ps=65.16
 XRlr    vdd    otop   vss   sky130_fd_pr__res_high_po_0p69 l=202.7

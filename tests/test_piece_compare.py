@@ -71,3 +71,14 @@ def test_missing_node_fails():
     del broken["v(xdut.xcore.out2n)"]
     with pytest.raises(KeyError):
         compare(run, broken, VDD)
+
+
+def test_power_down_before_the_first_code_is_left_out():
+    sequence = codes(5)
+    loose = table(sequence)
+    tight = table(sequence)
+    early = tight["time"] < (READY_PERIOD - 1) * PERIOD
+    tight["v(xdut.xcore.out1p)"] = np.where(early, 0.0, tight["v(xdut.xcore.out1p)"])
+    equal, worst = compare(loose, tight, VDD)
+    assert equal == CLOCKS
+    assert worst["int1"] == 0.0
