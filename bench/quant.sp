@@ -91,11 +91,14 @@ let thr  = vector(3)
 let srcv = vector(3)
 let cmpv = vector(3)
 let gain = vector(3)
+* The search starts with the slow ramp, after start-up, because a comparator
+* that powers up in the wrong state rises once in the first clocks.
+let tramp = 10*tsv
 let k = 0
 while k < 3
   let vcmp = v(xq.a$&k) - v(xq.b$&k)
   let tcr  = 0
-  meas tran tcr when v(d$&k)=$&vh rise=1
+  meas tran tcr when v(d$&k)=$&vh rise=1 from=$&tramp
   let n   = floor((tcr - 1e-9)/tsv)
   let ta  = (n - 1)*tsv + 0.1e-9
   let tb  = n*tsv + 0.1e-9

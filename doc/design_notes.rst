@@ -188,10 +188,13 @@ Fix
    finds the code in wake against tatchop_rccal, a replica of Ru.C1, with the
    clock as the time reference. Run ``rc_cal`` (8 samples a corner) found
    code 11 or 12 at ff, 0 or 1 at tt and 0 at ss, with both products between
-   1.0016 and 1.2409 of nominal. Run ``convert`` then gave 63.54 dB at ff,
-   58.09 dB at tt and 59.47 dB at ss, and 64.00 dB at ff with
-   vdd = 1.62 V, with the tt figure inside the ideal loop's spread of
-   960-code windows (record R1).
+   1.0016 and 1.2409 of nominal. In the CI run of commit bb5bc04, convert
+   gave 57.44 dB at ff, 56.46 dB at tt and 56.09 dB at ss, 62.42 dB at ff
+   with vdd = 1.62 V and 56.19 dB at ss with vcmi = 0.55 V. Runs of an
+   earlier state of the same blocks gave 63.54 dB, 58.09 dB and 59.47 dB.
+   Every one of these lies inside the ideal loop's spread of 960-code
+   windows at its pairing (record R1), which is wider than the change
+   between the two states.
 
 9. Clock buffer cut pulses when pd or run moved
 ================================================
@@ -473,3 +476,120 @@ chop_a chop_b chop_c run trim3 trim2 trim1 trim0 ibias vcmo vdd vss. It holds
 138 MOSFETs (63 nfet_01v8, 15 nfet_01v8_lvt, 49 pfet_01v8, 11
 pfet_01v8_lvt), 36 MIM capacitors and 7 res_high_po resistors, besides the
 estimated wire loads that the layout replaces.
+
+R4. Crossed corners
+====================
+
+``make crossed`` runs the shortest bench of each block once, without
+mismatch, at the crossings of supply and temperature (ss at 1.98 V and ff
+at 1.62 V, each at -40 C and 85 C, through ``--at`` on the locked corners)
+and at the RC crossings of corners/crossed.toml (ss and tt transistors with
+low RC, ff and tt with high RC, at their corners' supply and temperature),
+all on the schematic. The table gives the worst figure of each row over the
+runs of that group.
+
+=================  ================  ================  ======================
+Row                ss, 1.98 V        ff, 1.62 V        RC crossings
+=================  ================  ================  ======================
+int1_pm            92.7 deg          78.6 deg          74.5 deg (ss_lowrc)
+int1_cmfb_pm       75.7 deg          65.6 deg          65.0 deg (tt_lowrc)
+int2_pm            49.7 deg          46.7 deg          45.7 deg (ss_lowrc)
+int2_cmfb_pm       73.5 deg          65.1 deg          64.3 deg (ss_lowrc)
+bias_start         0.115 us          0.086 us          0.096 us (ss_lowrc)
+quant_threshold    1.72 %            1.40 %            1.60 % (ff_highrc)
+quant_decision     0.65 ns           0.80 ns           0.46 ns (ff_highrc)
+dac_ron            0.221 %           0.236 %           0.296 % (ss_lowrc)
+retime_delay       3.62 to 4.65 ns   2.87 to 3.75 ns   3.12 to 5.36 ns
+clock_runts        0                 0                 0
+rc_cal code        0 and 0           15 and 11         15, 13, 0, 0
+rc_cal RC range    1.239 to 1.318    1.004 to 1.028    1.008 to 1.335
+=================  ================  ================  ======================
+
+Three items failed. At ss, 1.98 V, 85 C a slow die keeps code 0 and its
+resistors are highest, so both RC products reach 1.318 of nominal against
+the calibration's 1.30. The same happens with ff transistors and high RC at
+85 C (1.323 to 1.335). The banks only add capacitance, so the trim cannot
+lower these, and the ideal loop there still gives 64.0 dB over a long
+record (``loop_sweep.py`` at RC x1.318 and 0.25 Ts). The first is kept as
+row ``rc_cal_high_hot`` (ss, 85 C, 1.98 V, 8 samples) and both stand in
+``signoff/pending``. With ff transistors and high RC the clock buffer's
+clkr delay, which a poly resistor and a capacitor set, reaches 5.36 ns
+against 4.7 ns, which stands in ``signoff/pending`` as well. The quantizer
+bench first failed at ff_highrc because one comparator rose once during
+start-up and the threshold search took that edge. The search now starts
+with the slow ramp, which gave 1.60 % and 0.46 ns there and left tt
+unchanged. Low RC with ss or tt transistors needs code 15 and 13, so the
+bank reaches nominal at the end of its range at ss and -40 C. int1_psrr was
+also run at every crossing but without mismatch its differential PSRR is
+not defined by anything but the numerical floor (above 240 dB), so it is
+left out of the table.
+
+R5. Accuracy of the long transients
+====================================
+
+``make accuracy`` runs the same 200-clock piece of convert at tt twice:
+bench ``piece`` at the CI settings (reltol = 1e-3, ``bypass=1``) and bench
+``piece_tight`` at reltol = 1e-4 without bypass, and bench/piece_compare.py
+reports how many codes agree and the largest difference of either output
+node of each integrator from the first code up to the clock edge that
+decided the first differing code. The recorded runs (schematic, tt) ended
+at 9.0 us, three clocks short of 200 codes, so they were compared over 197
+codes; the decks now run to 9.1 us.
+
+========================================  ============  ========  ========
+Settings against reltol = 1e-4            Equal codes   int1      int2
+========================================  ============  ========  ========
+reltol = 1e-3, bypass (CI)                197 of 197    3.05 mV   3.58 mV
+reltol = 1e-3, bypass, xtrtol = 7         1 of 197      137 mV    185 mV
+========================================  ============  ========  ========
+
+The CI settings keep int2's outputs within 3.6 mV of the tight run over
+197 codes, under the 5 mV that was set against the comparators' offset,
+so convert keeps them. The second line is the scratch run of note 12. The
+tight run took 671326 Newton iterations against 331933.
+
+R6. CPU profile of the whole circuit
+=====================================
+
+Run ``time50`` at tt (143 clocks, wake included, ``rusage all``, schematic)
+was made on the first landed design and on this one, each beside three to
+six other simulations on the eight cores.
+
+====================================  ==============  ==============
+Figure                                First landing   With the trim
+====================================  ==============  ==============
+MOSFETs in the core                   515             543
+Accepted time points                  24345           26429
+Rejected time points                  9556            10230
+Newton iterations                     134169          141583
+Device load time                      216.5 s         235.6 s
+Matrix factor time                    42.3 s          46.3 s
+Transient CPU time                    319.1 s         350.2 s
+CPU per clock                         2.23 s          2.45 s
+====================================  ==============  ==============
+
+The trim hardware added 82 MOSFETs, most of them static while converting
+(replica, comparator, bank switches and eight kit buffers), and the
+quantizer and the DAC lost 54. The time per Newton iteration stayed at
+1.6 ms to 1.7 ms and the iterations grew 5.5 %, so CPU per clock rose by
+about a tenth instead of falling by a quarter. Note 12 gives the cause of
+the high iteration count and what was tried against it. The same deck on
+a machine loaded with ten simulations took 607 s, so CPU seconds are
+compared only between runs made under like load, and iterations are the
+figure that does not move.
+
+R7. CI time
+============
+
+``.ci/run`` on a clean clone of commit bb5bc04, with an empty HOME and a
+copy of shared/ beside it, on the eight cores of this machine, exited 0 in
+4422 s (74 minutes): 98 tests passed, lock PASS, spec OPEN with 24 of 37
+items passed and every failure on ``signoff/pending``, faults PASS (2 of 2
+caught), last line SIGNOFF OPEN. The spec group took 4388 s. The five
+whole-circuit convert runs took 66 to 71 minutes each from their start to
+their post script, wake about 10 minutes at each corner, pd_current 3, and the short benches (rc_cal and quant_offset
+the largest, at 24 and 48 runs of under a minute) filled the other cores.
+The two project convert rows now stand first among the project rows, so
+signoff started them 1 and 2.5 minutes after the locked ones, against
+8 minutes before, which is what kept the run at 74 minutes while the CPU
+per clock rose (record R6).

@@ -2,14 +2,11 @@
 # test_dac.py     Clock buffer post script on written waveforms
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
+from post_runner import run_post
+
 PERIOD = 1 / 32e6
 VDD = 1.8
 STEP = 10e-12
@@ -44,22 +41,9 @@ def write_case(folder, delays=(0.3e-9, 3.75e-9, 0.4e-9), runts=(), columns=None)
         np.savetxt(handle, table, fmt="%.9e")
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, os.path.join(BENCH, "clkbuf_post.py")],
-        capture_output=True, text=True, env=environment, cwd=BENCH,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
 def test_delays_known_answer(tmp_path):
     write_case(tmp_path)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code == 0, error
     assert figures["t_clkq_ns"] == pytest.approx(0.3, abs=0.02)
     assert figures["t_clkr_ns"] == pytest.approx(3.75, abs=0.02)
@@ -70,27 +54,27 @@ def test_delays_known_answer(tmp_path):
 def test_runts_counted_on_every_output(tmp_path):
     # one 5 ns pulse in a gap of clkq, one 2 ns pulse in a gap of clkr
     write_case(tmp_path, runts=[("clkq", 17.6 * PERIOD, 5e-9), ("clkr", 20.7 * PERIOD, 2e-9)])
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code == 0, error
     assert figures["runts"] == 2
 
 
 def test_pulse_of_half_a_period_is_no_runt(tmp_path):
     write_case(tmp_path, runts=[("clkd", 18.55 * PERIOD, 0.4 * PERIOD)])
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code == 0, error
     assert figures["runts"] == 0
 
 
 def test_missing_file_fails(tmp_path):
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code != 0
     assert not figures
 
 
 def test_missing_output_column_fails(tmp_path):
     write_case(tmp_path, columns=["time", "v(clk)", "v(clkq)", "v(clkr)"])
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code != 0
     assert "clkd" in error
 
@@ -99,7 +83,7 @@ def test_garbled_line_fails(tmp_path):
     write_case(tmp_path)
     with open(tmp_path / "clkbuf.txt", "a") as handle:
         handle.write("1.0e-6 nan? 0 0 0 0 0\n")
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code != 0
 
 
@@ -112,7 +96,7 @@ def test_stopped_output_fails(tmp_path):
     with open(tmp_path / "clkbuf.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, table, fmt="%.9e")
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code != 0
     assert "t_clkr_ns" not in figures
 
@@ -123,5 +107,5 @@ def test_short_run_fails(tmp_path):
     with open(tmp_path / "clkbuf.txt", "w") as handle:
         handle.write("time v(clk) v(clkq) v(clkr) v(clkd)\n")
         np.savetxt(handle, np.column_stack([time, wave, wave, wave, wave]), fmt="%.9e")
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("clkbuf_post.py", tmp_path)
     assert code != 0

@@ -4,11 +4,12 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 import pytest
+
+from post_runner import run_post
 
 BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
 FREQUENCY = np.logspace(3, 9.5, 261)
@@ -32,19 +33,6 @@ def write_raw(path, vectors):
         lines.append(f" {k}\t{vectors[names[0]][k]:.15e}")
         lines += [f"\t{vectors[name][k]:.15e}" for name in names[1:]]
     path.write_text("\n".join(lines) + "\n")
-
-
-def run_post(script, folder, env=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **(env or {}))
-    result = subprocess.run(
-        [sys.executable, os.path.join(BENCH, script)],
-        capture_output=True, text=True, env=environment, cwd=BENCH,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
 
 
 def flicker_after_chopping(corner, chop):

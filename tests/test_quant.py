@@ -2,13 +2,10 @@
 # test_quant.py     Quantizer post script on written logs
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import pytest
 
-BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
+from post_runner import run_post
+
 DECISIONS = [7, 8, 9, 10, 12, 13, 14, 15, 17, 18, 19, 20]
 
 
@@ -24,21 +21,9 @@ def write_log(folder, thresholds=(-230.0, 2.333, 233.0), vref=1.0, slow=0.9, ove
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder):
-    result = subprocess.run(
-        [sys.executable, os.path.join(BENCH, "quant_post.py")],
-        capture_output=True, text=True, cwd=BENCH, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
-
-
 def test_known_answer(tmp_path):
     write_log(tmp_path)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("quant_post.py", tmp_path)
     assert code == 0, error
     assert figures["th_err_pct"] == pytest.approx(3.333 / 233.333 * 100, abs=0.01)
     assert figures["t_decide_ns"] == pytest.approx(0.9)
@@ -47,21 +32,21 @@ def test_known_answer(tmp_path):
 
 def test_threshold_error_follows_the_reference(tmp_path):
     write_log(tmp_path, thresholds=(-116.667, 0.0, 116.667), vref=0.5)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("quant_post.py", tmp_path)
     assert code == 0, error
     assert figures["th_err_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_swapped_thresholds_fail_the_row(tmp_path):
     write_log(tmp_path, thresholds=(233.0, 0.0, -233.0))
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("quant_post.py", tmp_path)
     assert code == 0, error
     assert figures["th_err_pct"] > 100
 
 
 def test_missed_decision_is_counted(tmp_path):
     write_log(tmp_path, slow=1e9)
-    code, figures, error = run_post(tmp_path)
+    code, figures, error = run_post("quant_post.py", tmp_path)
     assert code == 0, error
     assert figures["missed_decisions"] == 1
     assert figures["t_decide_ns"] > 3
@@ -69,14 +54,14 @@ def test_missed_decision_is_counted(tmp_path):
 
 def test_overdrive_at_the_quantizer_input_is_refused(tmp_path):
     write_log(tmp_path, overdrive=1.0)
-    code, _, error = run_post(tmp_path)
+    code, _, error = run_post("quant_post.py", tmp_path)
     assert code != 0
     assert "at the comparator" in error
 
 
 def test_missing_decision_fails(tmp_path):
     write_log(tmp_path, drop="decision_ns_9")
-    code, _, error = run_post(tmp_path)
+    code, _, error = run_post("quant_post.py", tmp_path)
     assert code != 0
     assert "decision_ns_9" in error
 
@@ -85,10 +70,10 @@ def test_garbled_threshold_fails(tmp_path):
     write_log(tmp_path)
     text = (tmp_path / "run.log").read_text().replace("th_mid_mv = 2.333", "th_mid_mv = nan(ind)")
     (tmp_path / "run.log").write_text(text)
-    code, _, _ = run_post(tmp_path)
+    code, _, _ = run_post("quant_post.py", tmp_path)
     assert code != 0
 
 
 def test_missing_log_fails(tmp_path):
-    code, _, _ = run_post(tmp_path)
+    code, _, _ = run_post("quant_post.py", tmp_path)
     assert code != 0

@@ -63,9 +63,9 @@ def main():
     spectrum(os.path.join(options.convert_run, "codes.txt"),
              os.path.join(options.out, "convert_spectrum_tt.png"),
              "Output spectrum, -6 dBFS 100 kHz, tt, schematic (bench convert)")
-    noise(os.path.join(options.noise_run, "int1_noise.raw"),
+    noise(os.path.join(options.noise_run, "int1_noise_code0.raw"),
           os.path.join(options.out, "int1_noise_tt.png"),
-          "First-integrator input noise, tt, schematic (bench int1_noise)", chopped)
+          "First-integrator input noise, tt, trim code 0, schematic (bench int1_noise)", chopped)
 
 
 if __name__ == "__main__":
