@@ -291,11 +291,11 @@ Fix
    against 134169. Input and output delays of 0.1 ns on the controller's
    bridges in place of 1 ns moved the controller's burst of short steps
    next to the clock's falling edge but did not merge them (148905 against
-   144799) and were not kept. The trim hardware added 82 MOSFETs that are
-   static while converting, and the leaner quantizer and DAC removed 54,
-   and the count went from 134169 to 144799. CPU per clock is therefore not
-   cut by a quarter, and the CI time is held by the order of the long runs
-   (record R7).
+   144799), and were not kept (note 17 gives a second reason). The trim
+   hardware added 82 MOSFETs that are static while converting, the leaner
+   quantizer and DAC removed 54, and the count went from 134169 to 144799.
+   CPU per clock is therefore not cut by a quarter, and the CI time is held
+   by the order of the long runs (record R7).
 
 13. Calibration comparator kept its first decision
 ===================================================
@@ -386,6 +386,47 @@ Fix
    until the model sets the comparator's share of the budget. A preamplifier
    would reach 15 mV at the cost of devices in the quantizer.
 
+16. Controller left unreset in the rc_cal bench
+================================================
+
+Failure
+   In the first rc_cal runs with the controller in d_cosim and pd held high
+   from time zero, every controller output sat at the bridge's undefined
+   level until the first clkd edge, and the trim bits stayed undefined until
+   the search wrote them, so ff returned code 7 where the calibration gives
+   11 or 12.
+
+Cause
+   Suspected: in that bench every input of the controller is constant from
+   time zero (the decisions are tied low and the clock buffer holds clkd in
+   power-down), so the wrapper's input hold sees no change and the first
+   known pd never arrives as a rising edge. The whole-circuit benches, whose
+   inputs move in the first nanoseconds, reset at about 2 ns (run ``wake``
+   shows the trim bits at 0 V from 5 ns on). Not isolated.
+
+Fix
+   bench/rc_cal.sp starts pd low and raises it at 10 ns, before the fall at
+   100 ns that every bench uses. The product is unaffected, because pd is a
+   level that the kit's flip-flops act on whether or not it moved.
+
+17. Co-simulation stopped with time reversal
+=============================================
+
+Failure
+   One of 32 rc_cal runs (ff, sample 4) stopped with "time reversal
+   (1.0383e-08 -> 1.0314e-08) in Icarus Shim VPI" at pd's rise near 10 ns.
+
+Cause
+   The run was made while the controller's bridges carried the 0.1 ns
+   delays tried in note 12. The same sample with the committed 1 ns
+   defaults, in the CI run of commit bb5bc04, differs from the failing deck
+   in those two model lines alone and passed, as did all 32 rc_cal runs
+   there. With 0.1 ns, ngspice could back its analog time up by more than
+   the bridge delay after Icarus had taken an event.
+
+Fix
+   The bridges keep their 1 ns defaults.
+
 ==========
  Records
 ==========
@@ -403,10 +444,10 @@ the locked corners and at crossings. Each delay is clkr (run ``clkbuf``),
 edge run of note 10) and the closed-loop poles of both OTAs from the GBW of
 runs ``stab_int1`` and ``stab_int2`` at the corner's temperature, with
 feedback factors 0.93 and 0.59. The RC products lie within the samples of
-run ``rc_cal`` at each corner (codes 0, 0 and 11). "960 med" and "960 min" are the median and worst SNDR of
-960-code windows, placed as convert places its record, over 24 start states
-of the integrators (seed 1). The table gives the long record of 32000 codes
-beside them.
+run ``rc_cal`` at each corner (codes 0, 0 and 11). "960 med" and "960 min"
+are the median and worst SNDR of 960-code windows, placed as convert places
+its record, over 24 start states of the integrators (seed 1). The table
+gives the long record of 32000 codes beside them.
 
 =================  ======  ======  =======  =======  =======  =======  =====
 Case               RC1     RC2     Delay    Long     960 med  960 min  Outer
@@ -463,7 +504,9 @@ tt gives 509.1 uS for every path. Within a sample the paths' gm agree within
 shared bias (suspected, not isolated). The bench steps its input with ``op``
 because a ``dc`` sweep restarted every point with gmin stepping under
 signoff's start-up file (0.7 s a point), which a run without its
-``set ngbehavior=hsa`` line did not do.
+``set ngbehavior=hsa`` line did not do. Its servo on the load gates is
+bounded inside the supply, because an unbounded one settled at ff at a
+false point with the gates at 38 V.
 
 R3. First integrator frozen for drawing
 ========================================
@@ -587,8 +630,9 @@ copy of shared/ beside it, on the eight cores of this machine, exited 0 in
 items passed and every failure on ``signoff/pending``, faults PASS (2 of 2
 caught), last line SIGNOFF OPEN. The spec group took 4388 s. The five
 whole-circuit convert runs took 66 to 71 minutes each from their start to
-their post script, wake about 10 minutes at each corner, pd_current 3, and the short benches (rc_cal and quant_offset
-the largest, at 24 and 48 runs of under a minute) filled the other cores.
+their post script, wake about 10 minutes at each corner and pd_current 3,
+and the short benches (rc_cal and quant_offset the largest, at 32 and 48
+runs of about a minute and 20 s) filled the other cores.
 The two project convert rows now stand first among the project rows, so
 signoff started them 1 and 2.5 minutes after the locked ones, against
 8 minutes before, which is what kept the run at 74 minutes while the CPU
