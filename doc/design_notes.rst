@@ -636,4 +636,7 @@ runs of about a minute and 20 s) filled the other cores.
 The two project convert rows now stand first among the project rows, so
 signoff started them 1 and 2.5 minutes after the locked ones, against
 8 minutes before, which is what kept the run at 74 minutes while the CPU
-per clock rose (record R6).
+per clock rose (record R6). That run shared the machine with other
+simulations. A second clean-clone run, of commit a8f11cf with nothing else
+running, exited 0 in 3765 s (63 minutes) with the same verdict and the same
+figure in every row.

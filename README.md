@@ -29,7 +29,7 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-Every figure below is from the schematic (the blocks of `spice/` on the kit's transistors, with junction areas and estimated wire loads), from the `signoff run` that `.ci/run` made on a clean clone of commit bb5bc04, which differs from this one only in documents, the plot script, tests of the post scripts and the quantizer bench's threshold search (rerun at tt, ss and ff with the same figures). The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
+Every figure below is from the schematic (the blocks of `spice/` on the kit's transistors, with junction areas and estimated wire loads), from the `signoff run` that `.ci/run` made on a clean clone of commit a8f11cf, whose code this commit keeps. A clean-clone run of the commit before it, bb5bc04, gave the same figures in every row. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
