@@ -34,7 +34,6 @@ module tatchop_ctrl #(
 
     localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
     localparam int SLOT       = 8;
-    localparam int CAL_END    = CAL_START + 4 * SLOT;
 
     state_t                state;
     logic                  pd_meta;
