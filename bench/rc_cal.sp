@@ -65,7 +65,7 @@ Vramp  vramp 0 pwl(0 0 3u 3)
 
 * C1 and its bank
 Vc1    vramp c1     0
-XC1    c1    0      sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+XC1    c1    0      sky130_fd_pr__cap_mim_m3_1 w=64.71 l=64.71
 Vc1b0  vramp c1b0   0
 XC1u00 c1b0  0      sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44
 Vc1b1  vramp c1b1   0
@@ -88,7 +88,7 @@ XC1u37 c1b3  0      sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44
 
 * C2 and its bank
 Vc2    vramp c2     0
-XC2    c2    0      sky130_fd_pr__cap_mim_m3_1 w=47.2 l=47.2
+XC2    c2    0      sky130_fd_pr__cap_mim_m3_1 w=46.26 l=46.26
 Vc2b0  vramp c2b0   0
 XC2u00 c2b0  0      sky130_fd_pr__cap_mim_m3_1 w=7.46 l=7.46
 Vc2b1  vramp c2b1   0

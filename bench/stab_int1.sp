@@ -44,8 +44,8 @@ Rs2p   cmi    vin2p  500
 Rs2n   cmi    vin2n  500
 XR12p  vin2p  vg2p   0  sky130_fd_pr__res_high_po_5p73  l=78.5
 XR12n  vin2n  vg2n   0  sky130_fd_pr__res_high_po_5p73  l=78.5
-XC12p  vg2p   out2n     sky130_fd_pr__cap_mim_m3_1  w=66  l=66
-XC12n  vg2n   out2p     sky130_fd_pr__cap_mim_m3_1  w=66  l=66
+XC12p  vg2p   out2n     sky130_fd_pr__cap_mim_m3_1  w=64.71  l=64.71
+XC12n  vg2n   out2p     sky130_fd_pr__cap_mim_m3_1  w=64.71  l=64.71
 XM12p  vg2p   trim   b2p  0  sky130_fd_pr__nfet_01v8  w=15  l=0.15  ad=4.35  as=4.35  pd=31.16  ps=31.16
 XM12n  vg2n   trim   b2n  0  sky130_fd_pr__nfet_01v8  w=15  l=0.15  ad=4.35  as=4.35  pd=31.16  ps=31.16
 XCb2p  b2p    out2n     sky130_fd_pr__cap_mim_m3_1  w=40.43  l=40.43
@@ -77,8 +77,8 @@ Rs3p   cmi    vin3p  500
 Rs3n   cmi    vin3n  500
 XR13p  vin3p  vg3p   0  sky130_fd_pr__res_high_po_5p73  l=78.5
 XR13n  vin3n  vg3n   0  sky130_fd_pr__res_high_po_5p73  l=78.5
-XC13p  vg3p   out3n     sky130_fd_pr__cap_mim_m3_1  w=66  l=66
-XC13n  vg3n   out3p     sky130_fd_pr__cap_mim_m3_1  w=66  l=66
+XC13p  vg3p   out3n     sky130_fd_pr__cap_mim_m3_1  w=64.71  l=64.71
+XC13n  vg3n   out3p     sky130_fd_pr__cap_mim_m3_1  w=64.71  l=64.71
 XM13p  vg3p   trim   b3p  0  sky130_fd_pr__nfet_01v8  w=15  l=0.15  ad=4.35  as=4.35  pd=31.16  ps=31.16
 XM13n  vg3n   trim   b3n  0  sky130_fd_pr__nfet_01v8  w=15  l=0.15  ad=4.35  as=4.35  pd=31.16  ps=31.16
 XCb3p  b3p    out3n     sky130_fd_pr__cap_mim_m3_1  w=40.43  l=40.43

@@ -294,8 +294,19 @@ Fix
    144799), and were not kept (note 17 gives a second reason). The trim
    hardware added 82 MOSFETs that are static while converting, the leaner
    quantizer and DAC removed 54, and the count went from 134169 to 144799.
-   CPU per clock is therefore not cut by a quarter, and the CI time is held
-   by the order of the long runs (record R7).
+   Four more runs of ``time50`` at tt were counted the same way, side by
+   side. A limit of 30 Newton iterations a time point in place of 10 gave
+   141583 iterations, exactly the count without it, so no time point is
+   rejected for want of convergence and every rejection is the
+   truncation-error test. A 4 ns step ceiling gave 141573. A clock source
+   with tanh-shaped edges of the same rise time, which has no breakpoints,
+   gave 161857. The controller's synthesised netlist of kit cells in place
+   of d_cosim, which leaves no XSPICE device and so keeps the default
+   trtol, gave 70685 iterations and 13784 time points against 36659, but
+   its 137 cells hold 1501 MOSFETs and the device load per iteration rose
+   4.1 times, so the run took 1123 s of CPU against 628 s beside it. None
+   was kept. CPU per clock is therefore not cut by a quarter, and the CI
+   time is held by the order of the long runs (record R7).
 
 13. Calibration comparator kept its first decision
 ===================================================
@@ -427,6 +438,77 @@ Cause
 Fix
    The bridges keep their 1 ns defaults.
 
+18. DAC element spread over its budget (open)
+=============================================
+
+Failure
+   Run ``dac_match`` (tt, 16 fixed-seed samples, schematic) gave one
+   element's spread as 0.056 % (1 sigma) against the plan's 0.053 %.
+
+Cause
+   The kit model that signoff simulates gives a res_high_po body a spread
+   of 0.0206/sqrt(W*L) and its head 0.063/sqrt(W). One 5.73 um strip of
+   263.3 um (1509 um2, 15.0 kOhm) then spreads 0.053 % from its body alone
+   and 0.054 % with the head, so the unit sits on its budget and a 16-sample
+   estimate (about 18 % uncertain) can land either side. Two more seed sets
+   gave 0.054 % and 0.068 %. Area is the only lever, and a fixed strip width
+   and a fixed Ru leave only square multiples of the area.
+
+Attempts
+   Each was a copy of the DAC run through ``dac_match`` (16 samples, tt)
+   and through a transient of one element switching into a held virtual
+   ground, with the strips cut into eight kit segments so that their own
+   RC shows. The delay is from the select edge to 90 % of the current step.
+
+   ====================================  ========  =========  ===========  =========
+   Unit                                  Area      Spread     Poly per     Delay
+                                                              unit         to 90 %
+   ====================================  ========  =========  ===========  =========
+   One strip, 263.3 um (design)          1509 um2  0.056 %    161 fF       1.51 ns
+   1. Two strips of 527.9 um in parallel 6050 um2  0.029 %    644 fF       3.73 ns
+   2. One strip of 297.5 um (16.95 k)    1705 um2  0.053 %    182 fF       1.71 ns
+   3. Six res_xhigh_po strips, parallel  8781 um2  0.042 %    929 fF       5.24 ns
+   ====================================  ========  =========  ===========  =========
+
+   Attempt 1 met the row, but with the 3.7 ns retiming edge the feedback
+   reaches 90 % at 7.4 ns against 0.2 of the period (6.25 ns), and each
+   virtual ground carries 0.97 pF of poly in place of 0.24 pF. Attempt 2
+   met the row at the fixed seeds only (0.051 % from the model, 0.051 % and
+   0.064 % at two other seed sets), and a higher Ru needs R1 raised with it
+   (R1 plus the 500 Ohm source leg is Ru/3 for full scale), so the
+   resistors' thermal noise rises by about 0.5 dB while the mismatch tone
+   falls by as much. Attempt 3 matches worse per area than res_high_po in
+   the simulated model. None was kept.
+
+Fix
+   None. The unit stays one strip, and ``dac_unit_match`` stands in
+   ``signoff/pending`` with 0.056 % until the model's mismatch runs show
+   what the element spread costs in SNDR.
+
+19. Slow die outside the calibrated range when hot
+===================================================
+
+Failure
+   The crossed corners (record R4) and row ``rc_cal_high_hot`` (ss, 85 C,
+   1.98 V, 8 samples) gave both RC products at 1.316 to 1.319 of nominal
+   with code 0, against the calibration's 1.30.
+
+Cause
+   The banks only add capacitance and a slow die keeps code 0, so its RC
+   product is the kit's. At 85 C the res_high_po strips rise by about 6 %
+   over their 27 C value, which the plan's x1.26 for ss did not hold.
+
+Fix
+   C1 and C2 at code 0 are 1.5 bank units under nominal (C1 8.42 pF, drawn
+   64.71 um square, C2 4.32 pF, 46.26 um square), in int1, int2, the
+   replica and the rc_cal bench, so the bank spans x0.96 to x1.34. One unit
+   under left ff transistors with high RC at 85 C at 1.301, and the coldest
+   low-RC crossing at 0.993, so the range was centred between the two. Run
+   ``rc_cal`` with 8 samples then gave 1.265 to 1.267 for
+   ``rc_cal_high_hot``, 1.183 to 1.192 at ss, 1.015 to 1.022 at tt and
+   1.012 to 1.025 at ff, with ``rc_cal_trim`` at 1.025 at most, and the
+   crossed corners of record R4 stayed between 0.983 and 1.283.
+
 ==========
  Records
 ==========
@@ -518,7 +600,8 @@ capacitors, the reset switches and the ports vinp vinn vgp vgn outp outn
 chop_a chop_b chop_c run trim3 trim2 trim1 trim0 ibias vcmo vdd vss. It holds
 138 MOSFETs (63 nfet_01v8, 15 nfet_01v8_lvt, 49 pfet_01v8, 11
 pfet_01v8_lvt), 36 MIM capacitors and 7 res_high_po resistors, besides the
-estimated wire loads that the layout replaces.
+estimated wire loads that the layout replaces. C1 is drawn 64.71 um square,
+1.5 bank units under nominal (note 19), and each bank unit 10.44 um square.
 
 R4. Crossed corners
 ====================
@@ -544,25 +627,28 @@ quant_decision     0.65 ns           0.80 ns           0.46 ns (ff_highrc)
 dac_ron            0.221 %           0.236 %           0.296 % (ss_lowrc)
 retime_delay       3.62 to 4.65 ns   2.87 to 3.75 ns   3.12 to 5.36 ns
 clock_runts        0                 0                 0
-rc_cal code        0 and 0           15 and 11         15, 13, 0, 0
-rc_cal RC range    1.239 to 1.318    1.004 to 1.028    1.008 to 1.335
+rc_cal code        0 and 0           15 and 13         15, 15, 0, 0
+rc_cal RC range    1.188 to 1.267    0.990 to 1.021    0.983 to 1.283
 =================  ================  ================  ======================
 
-Three items failed. At ss, 1.98 V, 85 C a slow die keeps code 0 and its
-resistors are highest, so both RC products reach 1.318 of nominal against
-the calibration's 1.30. The same happens with ff transistors and high RC at
-85 C (1.323 to 1.335). The banks only add capacitance, so the trim cannot
-lower these, and the ideal loop there still gives 64.0 dB over a long
-record (``loop_sweep.py`` at RC x1.318 and 0.25 Ts). The first is kept as
-row ``rc_cal_high_hot`` (ss, 85 C, 1.98 V, 8 samples) and both stand in
-``signoff/pending``. With ff transistors and high RC the clock buffer's
-clkr delay, which a poly resistor and a capacitor set, reaches 5.36 ns
-against 4.7 ns, which stands in ``signoff/pending`` as well. The quantizer
+Three items failed on the first pass. At ss, 1.98 V, 85 C a slow die keeps
+code 0 and its resistors are highest, so both RC products reached 1.318 of
+nominal against the calibration's 1.30, and with ff transistors and high RC
+at 85 C they reached 1.323 to 1.335. The banks only add capacitance, so the
+trim cannot lower these (the ideal loop there still gives 64.0 dB over a
+long record, ``loop_sweep.py`` at RC x1.318 and 0.25 Ts). The first is kept
+as row ``rc_cal_high_hot`` (ss, 85 C, 1.98 V, 8 samples). Note 19 moved C1
+and C2 at code 0 under nominal, and the rc_cal lines of the table are the
+runs after that change, in which every crossing stays between 0.983 and
+1.283. The other lines were run before it and were not repeated. With ff
+transistors and high RC the clock buffer's clkr delay, which a poly
+resistor and a capacitor set, reaches 5.36 ns against 4.7 ns, which stands
+in ``signoff/pending``. The quantizer
 bench first failed at ff_highrc because one comparator rose once during
 start-up and the threshold search took that edge. The search now starts
 with the slow ramp, which gave 1.60 % and 0.46 ns there and left tt
-unchanged. Low RC with ss or tt transistors needs code 15 and 13, so the
-bank reaches nominal at the end of its range at ss and -40 C. int1_psrr was
+unchanged. Low RC with ss or tt transistors needs code 15, so the bank
+ends at 0.983 of nominal at ss and -40 C. int1_psrr was
 also run at every crossing but without mismatch its differential PSRR is
 not defined by anything but the numerical floor (above 240 dB), so it is
 left out of the table.

@@ -282,3 +282,27 @@ that held and the run that covers it.
      - Such benches run codes 0 and 15 and keep the worse figure, and
        rc_cal holds R2 and C2 with its bank to print R2·C2.
      - stab_int1, stab_int2, int1_noise, int1_psrr, rc_cal
+
+5. Changes to the plan
+======================
+
+The plan was changed once after the crossed corners. The table gives the
+case that forced the change and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - P1
+     - A slow die at 85 C and 1.98 V keeps code 0 with both RC products at
+       1.318 of nominal, outside the calibrated range of x0.97 to x1.30.
+     - blocks rc_cal
+     - C1 and C2 at code 0 are 1.5 bank units under nominal (8.42 pF and
+       4.32 pF), so the bank spans x0.96 to x1.34 and a typical die takes
+       code 2.
+     - rc_cal_high_hot, rc_cal rows (design notes, note 19)

@@ -186,9 +186,11 @@ Cw_kd      kd      vss  2f
 XR1p   vinp    vgp     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
 XR1n   vinn    vgn     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
 
-* C1, 8.75 pF
-XC1p   vgp     outn          sky130_fd_pr__cap_mim_m3_1      w=66   l=66
-XC1n   vgn     outp          sky130_fd_pr__cap_mim_m3_1      w=66   l=66
+* C1, 8.42 pF at code 0
+* One and a half bank units under nominal, which centres the calibrated
+* range on the kit's RC spread from -40 C to 85 C. A slow die keeps code 0.
+XC1p   vgp     outn          sky130_fd_pr__cap_mim_m3_1      w=64.71 l=64.71
+XC1n   vgn     outp          sky130_fd_pr__cap_mim_m3_1      w=64.71 l=64.71
 
 * C1 bank, 2.5 % of C1 a unit, binary by unit count
 * The switches sit at the virtual grounds, where the swing is least, and an

@@ -9,14 +9,15 @@
 * ----------------------------------------------------------------------------
 * Integrator network
 * ----------------------------------------------------------------------------
-* R2 = 14.3k, Rz = 11.9k, C2 = 4.46p. The resistors are 1.41 um strips because
-* 5.73 um strips put about 80 fF of poly capacitance on each virtual ground,
-* which adds a pole near the loop crossover.
+* R2 = 14.3k, Rz = 11.9k, C2 = 4.46p, 4.32p at code 0 (under nominal by
+* 1.5 bank units, as C1). The resistors are 1.41 um strips because 5.73 um
+* strips put about 80 fF of poly capacitance on each virtual ground, which
+* adds a pole near the loop crossover.
 
 xr2p    inp   vgp2  vss  sky130_fd_pr__res_high_po_1p41  l=60.9
 xr2n    inn   vgn2  vss  sky130_fd_pr__res_high_po_1p41  l=60.9
-xc2p    vgp2  zp         sky130_fd_pr__cap_mim_m3_1      w=47.2 l=47.2
-xc2n    vgn2  zn         sky130_fd_pr__cap_mim_m3_1      w=47.2 l=47.2
+xc2p    vgp2  zp         sky130_fd_pr__cap_mim_m3_1      w=46.26 l=46.26
+xc2n    vgn2  zn         sky130_fd_pr__cap_mim_m3_1      w=46.26 l=46.26
 xrzp    zp    outn  vss  sky130_fd_pr__res_high_po_1p41  l=50.5
 xrzn    zn    outp  vss  sky130_fd_pr__res_high_po_1p41  l=50.5
 

@@ -17,7 +17,7 @@
 XRu     vrefp  ru     vss   sky130_fd_pr__res_high_po_5p73 l=263.3
 Xchg    ru     cal_charge top   vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=17.16 ps=17.16
 Xrst    top    cal_reset  vrefn vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=9.16  ps=9.16
-XC1     top    vrefn sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+XC1     top    vrefn sky130_fd_pr__cap_mim_m3_1 w=64.71 l=64.71
 
 * bank as in int1, one switch a bit on the resistor side
 Xsw0    top    trim0 b0     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=3.16  ps=3.16
