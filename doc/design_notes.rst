@@ -726,3 +726,12 @@ per clock rose (record R6). That run shared the machine with other
 simulations. A second clean-clone run, of commit a8f11cf with nothing else
 running, exited 0 in 3765 s (63 minutes) with the same verdict and the same
 figure in every row.
+
+After the change of note 19, a clean-clone run of commit b3b5c13 with an
+empty HOME and nothing else running exited 0 in 3558 s (59 minutes): 98
+tests passed, lock PASS, spec OPEN with 25 of 37 items passed, faults PASS
+(2 of 2), last line SIGNOFF OPEN. The spec group took 3519 s. The convert
+runs took 54 to 58 minutes each (tt 55.8, ss 57.1, ff 58.3, headroom 57.4,
+low_rc_low_supply 53.9), wake 7.5 to 7.7 minutes at each corner and
+pd_current 2.5, so the five convert runs hold about 283 of the 367
+CPU-minutes that the whole run took.

@@ -29,35 +29,35 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-Every figure below is from the schematic (the blocks of `spice/` on the kit's transistors, with junction areas and estimated wire loads), from the `signoff run` that `.ci/run` made on a clean clone of commit a8f11cf, whose code this commit keeps. A clean-clone run of the commit before it, bb5bc04, gave the same figures in every row. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
+Every figure below is from the schematic (the blocks of `spice/` on the kit's transistors, with junction areas and estimated wire loads), from the `signoff run` that `.ci/run` made on a clean clone of commit b3b5c13, whose code this commit keeps. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz | ≥ 54 dB | 56.46 dB | convert, tt |
-| convert, every corner | ≥ 54 dB | 56.09 dB at ss (56.46 tt, 57.44 ff) | convert, tt ss ff |
+| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz | ≥ 54 dB | 65.33 dB | convert, tt |
+| convert, every corner | ≥ 54 dB | 57.20 dB at ff (65.33 tt, 62.08 ss) | convert, tt ss ff |
 | power, active | ≤ 6 mW | 2.35 mW | convert, tt |
 | wake, pd falling to ready | ≤ 5 µs | 2.67 µs (every corner) | wake, tt ss ff |
-| wake_cm, common mode at ready | ≤ 20 mV | 12.2 mV at ss | wake, tt ss ff |
+| wake_cm, common mode at ready | ≤ 20 mV | 12.1 mV at ss | wake, tt ss ff |
 | pd_current, ff, 85 °C | ≤ 5 µA | 1.51 µA | pd_current, ff |
 | int1_noise at 20 kHz, chopping on (estimate from .noise) | ≤ 30 nV/√Hz | 23.5 at ff (22.2 tt, 22.0 ss) | int1_noise, trim codes 0 and 15 |
 | int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias | ≥ 46 dB | 79.6 dB at ss | int1_psrr, trim codes 0 and 15 |
-| int1_pm, int1_cmfb_pm | ≥ 45° | 80.6°, 64.6° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
+| int1_pm, int1_cmfb_pm | ≥ 45° | 80.7°, 64.5° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
 | int2_pm, int2_cmfb_pm | ≥ 45° | 46.5° (ff, −40 °C), 65.6° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
 | bias_start | ≤ 1 µs | 0.123 µs at ss | bias_start |
 | ctrl_reset, unknown outputs | 0 | 0 | ctrl_reset (RTL in Icarus) |
-| headroom, vcmi = 0.55 V (project row) | ≥ 54 dB | 56.19 dB | convert, ss |
-| low_rc_low_supply, vdd = 1.62 V (project row) | ≥ 54 dB | 62.42 dB | convert, ff |
+| headroom, vcmi = 0.55 V (project row) | ≥ 54 dB | 58.91 dB | convert, ss |
+| low_rc_low_supply, vdd = 1.62 V (project row) | ≥ 54 dB | 65.99 dB | convert, ff |
 | quant_threshold (project row) | ≤ 5 % | 1.89 % at tt | quant |
 | quant_decision, 2 mV at the comparator (project row) | ≤ 3 ns | 1.54 ns at ss | quant |
-| rc_cal_low, rc_cal_high, rc_cal_trim (project rows) | ≥ 0.97, ≤ 1.30, ≤ 1.06 | 1.0016, 1.2409, 1.0334 | rc_cal, 8 samples a corner |
-| rc_cal_high_hot, ss at 85 °C, 1.98 V (project row) | ≤ 1.30 | 1.319, not met | rc_cal, 8 samples |
+| rc_cal_low, rc_cal_high, rc_cal_trim (project rows) | ≥ 0.97, ≤ 1.30, ≤ 1.06 | 1.012 (ff), 1.192 (ss), 1.025 (ff) | rc_cal, 8 samples a corner |
+| rc_cal_high_hot, ss at 85 °C, 1.98 V (project row) | ≤ 1.30 | 1.267 | rc_cal, 8 samples |
 | quant_offset0 to 2, 3σ at the comparator (project rows) | ≤ 15 mV | 33.8, 26.8 and 27.5 mV, not met | quant_offset, 16 samples a corner |
 | dac_unit_match, 1σ (project row) | ≤ 0.053 % | 0.056 %, not met | dac_match, 16 samples at tt |
 | dac_ron (project row) | ≤ 0.3 % | 0.221 % at ss | dac_match |
 | retime_delay, clk to clkr (project row) | 2.5 ns to 4.7 ns | 3.69 ns to 4.15 ns | clkbuf |
 | clock_runts (project row) | 0 | 0 | clkbuf |
 
-The calibration settles on code 0 at tt and ss and on code 11 or 12 at ff, so both RC products of the loop sit between 1.0 and 1.04 of nominal on a fast or typical die, and a slow die keeps its own product of about 1.24. Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows and the CPU profile are recorded in `doc/design_notes.rst`.
+C1 and C2 at code 0 sit 1.5 bank units under nominal. The calibration settles on code 2 at tt, 0 at ss and 13 at ff, so both RC products of the loop sit between 1.01 and 1.03 of nominal on a fast or typical die, and a slow die keeps its own product of about 1.19. Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows and the CPU profile are recorded in `doc/design_notes.rst`.
 
 The datasheet plots (`doc/plots`) come from the same run at tt, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs.
 
