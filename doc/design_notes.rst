@@ -304,8 +304,10 @@ Fix
    of d_cosim, which leaves no XSPICE device and so keeps the default
    trtol, gave 70685 iterations and 13784 time points against 36659, but
    its 137 cells hold 1501 MOSFETs and the device load per iteration rose
-   4.1 times, so the run took 1123 s of CPU against 628 s beside it. None
-   was kept. CPU per clock is therefore not cut by a quarter, and the CI
+   4.1 times, so the run took 1123 s of CPU against 628 s beside it. The
+   gate-netlist run already had the capacitors of note 19 and the others
+   had the earlier ones. The decks were scratch copies of ``time50`` and
+   are not kept in the project. None was kept. CPU per clock is therefore not cut by a quarter, and the CI
    time is held by the order of the long runs (record R7).
 
 13. Calibration comparator kept its first decision
@@ -455,20 +457,21 @@ Cause
    and a fixed Ru leave only square multiples of the area.
 
 Attempts
-   Each was a copy of the DAC run through ``dac_match`` (16 samples, tt)
-   and through a transient of one element switching into a held virtual
-   ground, with the strips cut into eight kit segments so that their own
-   RC shows. The delay is from the select edge to 90 % of the current step.
+   Each was a scratch copy of the DAC, not kept in the project, run
+   through ``dac_match`` (16 samples, tt, schematic) and through a
+   transient of one element switching into a held virtual ground, with the
+   strips cut into eight kit segments so that their own RC shows. The delay
+   is from the select edge to 90 % of the current step.
 
-   ====================================  ========  =========  ===========  =========
-   Unit                                  Area      Spread     Poly per     Delay
-                                                              unit         to 90 %
-   ====================================  ========  =========  ===========  =========
-   One strip, 263.3 um (design)          1509 um2  0.056 %    161 fF       1.51 ns
-   1. Two strips of 527.9 um in parallel 6050 um2  0.029 %    644 fF       3.73 ns
-   2. One strip of 297.5 um (16.95 k)    1705 um2  0.053 %    182 fF       1.71 ns
-   3. Six res_xhigh_po strips, parallel  8781 um2  0.042 %    929 fF       5.24 ns
-   ====================================  ========  =========  ===========  =========
+   ========================================  ========  =========  ===========  =========
+   Unit                                      Area      Spread     Poly per     Delay
+                                                                  unit         to 90 %
+   ========================================  ========  =========  ===========  =========
+   One strip, 263.3 um (design)              1509 um2  0.056 %    161 fF       1.51 ns
+   1. Two strips of 527.9 um in parallel     6050 um2  0.029 %    644 fF       3.73 ns
+   2. One strip of 297.5 um (16.95 k)        1705 um2  0.053 %    182 fF       1.71 ns
+   3. Six res_xhigh_po strips, parallel      8781 um2  0.042 %    929 fF       5.24 ns
+   ========================================  ========  =========  ===========  =========
 
    Attempt 1 met the row, but with the 3.7 ns retiming edge the feedback
    reaches 90 % at 7.4 ns against 0.2 of the period (6.25 ns), and each
@@ -495,8 +498,10 @@ Failure
 
 Cause
    The banks only add capacitance and a slow die keeps code 0, so its RC
-   product is the kit's. At 85 C the res_high_po strips rise by about 6 %
-   over their 27 C value, which the plan's x1.26 for ss did not hold.
+   product is the kit's. The slow corner sits at -40 C, and from there to
+   85 C the res_high_po strips rise by 6.4 % (Ru 16.54 to 17.59 kOhm in run
+   ``rc_cal`` at ss, sample 1, with C1 unchanged), which the plan's x1.26
+   for ss did not hold.
 
 Fix
    C1 and C2 at code 0 are 1.5 bank units under nominal (C1 8.42 pF, drawn
@@ -734,4 +739,6 @@ tests passed, lock PASS, spec OPEN with 25 of 37 items passed, faults PASS
 runs took 54 to 58 minutes each (tt 55.8, ss 57.1, ff 58.3, headroom 57.4,
 low_rc_low_supply 53.9), wake 7.5 to 7.7 minutes at each corner and
 pd_current 2.5, so the five convert runs hold about 283 of the 367
-CPU-minutes that the whole run took.
+CPU-minutes that the whole run took. A clean-clone run of the next commit,
+0817d20, which changes documents and plots only, exited 0 in 3203 s (53
+minutes) with the same verdict and the same figure in every row.

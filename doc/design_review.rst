@@ -113,7 +113,7 @@ Both were checked and held for the plan.
      - RC ×0.78 with typical transistors gives k1 = 2.18, k2 = 1.64 and
        about 0.2 Ts of delay. The linearised loop then has the characteristic
        polynomial z³ + 0.27z² + 0.78z − 0.40, with a pole pair at
-       |z| = 1.02. The locked corners pair low RC only with fast transistors,
+       \|z\| = 1.02. The locked corners pair low RC only with fast transistors,
        so no row shows it.
      - blocks SNDR
      - A trim of C1 and C2 in the first circuit, and rows that combine low
@@ -130,7 +130,7 @@ Both were checked and held for the plan.
        ``low_rc_low_supply`` runs convert at ff with vdd = 1.62 V.
 
 The check of S1 is a linearised loop calculation with quantizer gain 1. It
-gives |z| = 1.017 at 0.20 Ts and 1.037 at 0.21 Ts of delay, against 0.74 at
+gives \|z\| = 1.017 at 0.20 Ts and 1.037 at 0.21 Ts of delay, against 0.74 at
 typical RC with 0.15 Ts.
 
 3. Review of the first landing
