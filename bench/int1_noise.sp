@@ -32,8 +32,8 @@ Vinn   inns  0 dc {vcmi - 1/6}
 Rinn   inns  vinn 500 noisy=0
 
 Xbias  pda ibias1 ibias2 vcmo vdd 0 tatchop_bias
-Xint1  vinp vinn vgp vgn out1p out1n chopa chopb chopc run trim trim trim trim
-+      ibias1 vcmo vdd 0 tatchop_int1
+Xint1  vinp vinn vgp vgn vgp vgn out1p out1n cms cms chopa chopb chopc run
++      trim trim trim trim ibias1 vcmo vdd 0 tatchop_int1
 Xdac   d0 d1 d2 db0 db1 db2 vgp vgn vrefp vrefn pda vdd 0 tatchop_dac
 
 * second integrator's R2 into its virtual ground

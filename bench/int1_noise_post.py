@@ -8,13 +8,17 @@ import re
 
 import numpy as np
 
-from measure import RATE, MeasureError, chopped_output_density, read_ascii_raw, run_folder, run_post
+from measure import RATE, MeasureError, chopped_output_density, kit_devices, read_ascii_raw, run_folder, run_post
 
 AT = 20e3
 
 # Path A toggles every second period and B and C every fourth, so their
 # square waves run at fs/4 and fs/8.
-PATHS = {"xpa": RATE / 4, "xpb": RATE / 8, "xpc": RATE / 8}
+PATHS = {"a": RATE / 4, "b": RATE / 8, "c": RATE / 8}
+
+# A path's devices are found by its own nets (xota_xpa_gp and the like),
+# which the schematic and the flat extracted netlist name alike.
+PATH_NET = re.compile(r"^xota_xp([abc])_")
 
 # The deck runs both ends of the trim range, and the noisier is the figure.
 CODES = (0, 15)
@@ -30,12 +34,31 @@ def device_total(name):
     return name
 
 
-def chopping_of(device):
-    match = re.search(r"(?:^|\.)xint1\.xota\.(xp[abc])\.", device)
-    return PATHS[match.group(1)] if match else None
+def path_devices(folder):
+    """Chopping frequency of each device on a chopped path, by instance path."""
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cells.spice: {error.strerror}") from None
+    chopped = {}
+    for device, nets in kit_devices(text, "tatchop_int1", "xint1").items():
+        paths = {match.group(1) for match in map(PATH_NET.match, nets) if match}
+        if len(paths) > 1:
+            raise MeasureError(f"{device} sits on the nets of paths {sorted(paths)}")
+        if paths:
+            chopped[device] = PATHS[paths.pop()]
+    if not chopped:
+        raise MeasureError("no device on a chopped path's nets in cells.spice")
+    return chopped
 
 
-def noise_figures(path):
+def chopping_of(device, path_chopping):
+    match = re.match(r"onoise\.[a-z]\.(.+)\.[^.]+$", device)
+    return path_chopping.get(match.group(1)) if match else None
+
+
+def noise_figures(path, path_chopping):
     """Input noise at 20 kHz, chopped and unchopped, from one written noise run."""
     table = read_ascii_raw(path)
     frequency = table["frequency"]
@@ -54,7 +77,7 @@ def noise_figures(path):
             continue
         devices += 1
         untranslated += at_20k(density) ** 2
-        chop = chopping_of(device)
+        chop = chopping_of(device, path_chopping)
         if chop is None:
             plain += at_20k(density) ** 2
             continue
@@ -89,7 +112,11 @@ def noise_figures(path):
 
 def main():
     folder = run_folder()
-    runs = {code: noise_figures(os.path.join(folder, f"int1_noise_code{code}.raw")) for code in CODES}
+    path_chopping = path_devices(folder)
+    runs = {
+        code: noise_figures(os.path.join(folder, f"int1_noise_code{code}.raw"), path_chopping)
+        for code in CODES
+    }
     for code, figures in runs.items():
         print(f"vn_20k_code{code}_nv = {figures['vn_20k_nv']:.3f}")
     worst = max(runs.values(), key=lambda figures: figures["vn_20k_nv"])

@@ -28,8 +28,8 @@ XMd2r  ibias2r ibias2r 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 
 
 Rrp    cmi    vrp   500
 Rrn    cmi    vrn   500
-Xref   vrp vrn vgpr vgnr outpr outnr idle idle idle run trim trim trim trim ibiasr vcmo vdd 0
-+      tatchop_int1
+Xref   vrp vrn vgpr vgnr vgpr vgnr outpr outnr cmsr cmsr idle idle idle run
++      trim trim trim trim ibiasr vcmo vdd 0 tatchop_int1
 Rdcp   vgpr   outnr  4.5k
 Rdcn   vgnr   outpr  4.5k
 

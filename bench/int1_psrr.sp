@@ -34,8 +34,8 @@ Vinn   srcn   cmi    dc 0  ac {signal/2}  180
 Rsp    srcp   vinp   500
 Rsn    srcn   vinn   500
 
-X1     vinp vinn vgp vgn outp outn chop chop chop run trim trim trim trim ibias vcmo vdd 0
-+      tatchop_int1
+X1     vinp vinn vgp vgn vgp vgn outp outn cms cms chop chop chop run trim trim trim trim
++      ibias vcmo vdd 0 tatchop_int1
 
 * dc servo in place of the DAC
 * Without it the OTA offset of a mismatch sample drives the outputs to the

@@ -150,6 +150,82 @@ def read_ascii_raw(path):
     return dict(zip(names, table))
 
 
+def _spice_lines(text):
+    """Logical lines of a SPICE netlist, lower case, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"netlist: continuation with no line before it: {raw[:60]!r}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(text):
+    """Each subcircuit's ports and instance lines (name, nets, subcircuit), by name."""
+    circuits = {}
+    current = None
+    for line in _spice_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"netlist: .subckt {fields[1]} inside {current}")
+            current = fields[1]
+            ports = [field for field in fields[2:] if "=" not in field]
+            circuits[current] = (ports, [])
+        elif fields[0] == ".ends":
+            if current is None:
+                raise MeasureError("netlist: .ends with no .subckt")
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) < 2:
+                raise MeasureError(f"netlist: garbled instance {line[:60]!r}")
+            circuits[current][1].append((fields[0], positional[:-1], positional[-1]))
+    if current is not None:
+        raise MeasureError(f"netlist: .subckt {current} has no .ends")
+    return circuits
+
+
+def kit_devices(text, top, instance):
+    """Kit devices under one instance of a subcircuit, with their nets in its scope.
+
+    Keys are the simulator's instance paths (instance.x1.x2); nets inside
+    lower levels are named as a flat extraction names them (x1_x2_net).
+    """
+    circuits = read_subcircuits(text)
+    if top not in circuits:
+        raise MeasureError(f"netlist: no subcircuit {top}")
+    devices = {}
+
+    def walk(name, path, scope, nets):
+        ports, instances = circuits[name]
+        if len(ports) != len(nets):
+            raise MeasureError(f"netlist: {path} has {len(nets)} nets for {len(ports)} ports of {name}")
+        binding = dict(zip(ports, nets))
+
+        def net(local):
+            return binding.get(local, scope + local)
+
+        for label, pins, circuit in instances:
+            inner = [net(pin) for pin in pins]
+            if circuit in circuits:
+                walk(circuit, f"{path}.{label}", f"{scope}{label}_", inner)
+            else:
+                devices[f"{path}.{label}"] = inner
+
+    ports = circuits[top][0]
+    walk(top, instance, "", ports)
+    if not devices:
+        raise MeasureError(f"netlist: {top} holds no device")
+    return devices
+
+
 def read_figures(path):
     """Every 'name = number' line of a run log, by name; a later line wins."""
     figures = {}

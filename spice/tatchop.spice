@@ -18,8 +18,8 @@ Xclk   clk pd run clkq clkr clkd vdd vss                 tatchop_clkbuf
 Xbias  pda ibias1 ibias2 vcmo vdd vss                    tatchop_bias
 
 * loop filter
-Xint1  vinp vinn vgp vgn out1p out1n chopa chopb chopc run trim3 trim2 trim1 trim0
-+      ibias1 vcmo vdd vss                               tatchop_int1
+Xint1  vinp vinn vgp vgn vgp vgn out1p out1n cms1 cms1 chopa chopb chopc run
++      trim3 trim2 trim1 trim0 ibias1 vcmo vdd vss       tatchop_int1
 Xint2  out1p out1n out2p out2n run trim3 trim2 trim1 trim0 ibias2 vcmo vdd vss
 +                                                        tatchop_int2
 

@@ -40,15 +40,6 @@ XMc3p  pc_b    nc      vdd   vdd   sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.
 XMc4n  pc      pc_b    vss   vss   sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=5.16   ps=5.16
 XMc4p  pc      pc_b    vdd   vdd   sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=9.16   ps=9.16
 
-* wire loads
-Cw_chop_b  chop_b  vss  2f
-Cw_ns      ns      vss  2f
-Cw_nc      nc      vss  2f
-Cw_ps      ps      vss  5f
-Cw_pc      pc      vss  5f
-Cw_ps_b    ps_b    vss  5f
-Cw_pc_b    pc_b    vss  5f
-
 .ends tatchop_int1_phases
 
 * ============================================================================
@@ -86,13 +77,6 @@ XMcpn  dp      pc      sumn  vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  a
 XMcpp  dp      pc_b    sumn  vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58   as=0.58   pd=5.16   ps=5.16
 XMcnn  dn      pc      sump  vss   sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16   as=1.16   pd=9.16   ps=9.16
 XMcnp  dn      pc_b    sump  vdd   sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58   as=0.58   pd=5.16   ps=5.16
-
-* wire loads
-Cw_gp   gp   vss  5f
-Cw_gn   gn   vss  5f
-Cw_src  src  vss  10f
-Cw_dp   dp   vss  5f
-Cw_dn   dn   vss  5f
 
 .ends tatchop_int1_path
 
@@ -161,36 +145,74 @@ XMkd   kd      kd      vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     a
 XMks   ncmfb   kd      vss   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16   as=1.16   pd=9.16   ps=9.16
 XMd    ncmfb   ncmfb   vss   vss   sky130_fd_pr__nfet_01v8      w=3    l=2     ad=0.87   as=0.87   pd=7.16   ps=7.16
 
-* wire loads
-Cw_sump    sump    vss  20f
-Cw_sumn    sumn    vss  20f
-Cw_ncmfb   ncmfb   vss  20f
-Cw_ibias   ibias   vss  20f
-Cw_nbias   nbias   vss  5f
-Cw_ctaila  ctaila  vss  2f
-Cw_ctailb  ctailb  vss  2f
-Cw_ca      ca      vss  2f
-Cw_cb      cb      vss  2f
-Cw_kd      kd      vss  2f
-
 .ends tatchop_int1_ota
+
+* ============================================================================
+* C1, one side
+* ============================================================================
+* 36 units of 10.66 um, drawn in one array with the other side and the bank.
+* Each unit is 233.7 fF, so 36 make the 8.414 pF of a 64.71 um square.
+
+.subckt tatchop_int1_c1 top bot
+XCu00  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu01  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu02  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu03  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu04  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu05  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu06  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu07  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu08  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu09  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu10  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu11  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu12  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu13  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu14  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu15  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu16  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu17  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu18  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu19  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu20  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu21  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu22  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu23  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu24  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu25  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu26  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu27  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu28  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu29  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu30  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu31  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu32  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu33  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu34  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+XCu35  top     bot           sky130_fd_pr__cap_mim_m3_1      w=10.66 l=10.66
+.ends tatchop_int1_c1
 
 * ============================================================================
 * First integrator
 * ============================================================================
 
-.subckt tatchop_int1 vinp vinn vgp vgn outp outn chop_a chop_b chop_c run trim3 trim2 trim1 trim0
-+ ibias vcmo vdd vss
+* The OTA's inputs (ainp, ainn) and its common-mode loop (cms, cmi) are ports
+* of their own, apart from the virtual grounds of R1 and C1 (vgp, vgn). The
+* modulator joins each pair. Apart, they let a bench open either loop of the
+* drawn block, whose extracted netlist is flat.
+
+.subckt tatchop_int1 vinp vinn vgp vgn ainp ainn outp outn cms cmi chop_a chop_b chop_c run
++ trim3 trim2 trim1 trim0 ibias vcmo vdd vss
 
 * R1, 4.5 kOhm
 XR1p   vinp    vgp     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
 XR1n   vinn    vgn     vss   sky130_fd_pr__res_high_po_5p73  l=78.5
 
-* C1, 8.42 pF at code 0
+* C1, 8.42 pF at code 0, 36 units a side
 * One and a half bank units under nominal, which centres the calibrated
 * range on the kit's RC spread from -40 C to 85 C. A slow die keeps code 0.
-XC1p   vgp     outn          sky130_fd_pr__cap_mim_m3_1      w=64.71 l=64.71
-XC1n   vgn     outp          sky130_fd_pr__cap_mim_m3_1      w=64.71 l=64.71
+Xc1p   vgp     outn          tatchop_int1_c1
+Xc1n   vgn     outp          tatchop_int1_c1
 
 * C1 bank, 2.5 % of C1 a unit, binary by unit count
 * The switches sit at the virtual grounds, where the swing is least, and an
@@ -235,7 +257,7 @@ XCb3n5  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
 XCb3n6  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
 XCb3n7  b3n     outp          sky130_fd_pr__cap_mim_m3_1      w=10.44 l=10.44
 
-Xota   vgp vgn outp outn cms cms chop_a chop_b chop_c ibias vcmo vdd vss tatchop_int1_ota
+Xota   ainp ainn outp outn cms cmi chop_a chop_b chop_c ibias vcmo vdd vss tatchop_int1_ota
 
 * reset, lvt across the outputs for ss
 * The reset shorts outp to outn and vgp to vgn instead of each C1. Each C1
@@ -246,17 +268,5 @@ XMron  outp    run_b   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.15  a
 XMrop  outp    run     outn  vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64   as=4.64   pd=33.16  ps=33.16
 XMrgn  vgp     run_b   vgn   vss   sky130_fd_pr__nfet_01v8      w=16   l=0.15  ad=4.64   as=4.64   pd=33.16  ps=33.16
 XMrgp  vgp     run     vgn   vdd   sky130_fd_pr__pfet_01v8      w=8    l=0.15  ad=2.32   as=2.32   pd=17.16  ps=17.16
-
-* wire loads
-Cw_cms    cms    vss  5f
-Cw_run_b  run_b  vss  2f
-Cw_b0p    b0p    vss  1f
-Cw_b1p    b1p    vss  1f
-Cw_b2p    b2p    vss  2f
-Cw_b3p    b3p    vss  3f
-Cw_b0n    b0n    vss  1f
-Cw_b1n    b1n    vss  1f
-Cw_b2n    b2n    vss  2f
-Cw_b3n    b3n    vss  3f
 
 .ends tatchop_int1

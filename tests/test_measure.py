@@ -17,6 +17,7 @@ from measure import (  # noqa: E402
     chopped_output_density,
     chopper_translate,
     code_levels,
+    kit_devices,
     phase_margin_deg,
     read_ascii_raw,
     read_columns,
@@ -455,3 +456,45 @@ def test_trim_code_fails_outside_the_run():
     time, bits = trim_waves(3)
     with pytest.raises(MeasureError):
         trim_code(time, bits, 1.8, 3e-6)
+
+
+# ----------------------------------------------------------------------------
+# Kit devices of a netlist
+# ----------------------------------------------------------------------------
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_kit_devices_of_hierarchy_are_named_as_the_simulator_does():
+    devices = kit_devices(read_case("int1_hier.spice"), "tatchop_int1", "xint1")
+    assert len(devices) == 18
+    assert devices["xint1.xota.xpb.xmp"] == ["xota_xpb_dp", "vgp", "xota_xpb_src", "xota_xpb_src"]
+    assert devices["xint1.xota.xpc.xmsn"] == ["xota_xpc_dn", "vdd", "xota_sumn", "vss"]
+    assert devices["xint1.xota.xmop"] == ["outp", "xota_sump", "vss", "vss"]
+    assert devices["xint1.xr1p"] == ["vgp", "vinp", "vss"]
+
+
+def test_kit_devices_give_the_same_nets_flat_and_hierarchical():
+    hier = kit_devices(read_case("int1_hier.spice"), "tatchop_int1", "xint1")
+    flat = kit_devices(read_case("int1_flat.spice"), "tatchop_int1", "xint1")
+    assert len(flat) == len(hier)
+    assert sorted(map(tuple, flat.values())) == sorted(map(tuple, hier.values()))
+    assert flat["xint1.x0"] == hier["xint1.xota.xpa.xmp"]
+
+
+@pytest.mark.parametrize(
+    "text, says",
+    [
+        ("* nothing\n", "no subcircuit"),
+        (".subckt tatchop_int1 a b\nX1 a b sky130_fd_pr__res_high_po_5p73 l=2\n", "no .ends"),
+        (".subckt tatchop_int1 a b\nX1 a inner\n.ends\n.subckt inner p q\n.ends\n", "1 nets for 2 ports"),
+        (".subckt tatchop_int1 a b\nX1 a\n.ends\n", "garbled instance"),
+        (".subckt tatchop_int1 a b\nC1 a b 1f\n.ends\n", "holds no device"),
+        ("+ a b\n", "continuation"),
+    ],
+)
+def test_kit_devices_reject_garbled_netlists(text, says):
+    with pytest.raises(MeasureError, match=says):
+        kit_devices(text, "tatchop_int1", "xint1")

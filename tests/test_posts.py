@@ -12,6 +12,7 @@ import pytest
 from post_runner import run_post
 
 BENCH = os.path.join(os.path.dirname(__file__), "..", "bench")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREQUENCY = np.logspace(3, 9.5, 261)
 AT = 20e3
 
@@ -77,8 +78,10 @@ def noise_case(path_a="xpa", corner=4e-9, plain_level=3e-9):
     return vectors, math.sqrt(expected_output) / 2
 
 
-def write_codes(folder, vectors, louder=None):
+def write_codes(folder, vectors, louder=None, netlist="int1_hier.spice"):
     """The same case at trim codes 0 and 15, or a noisier plain device at one code."""
+    with open(os.path.join(CASES, netlist)) as handle:
+        (folder / "cells.spice").write_text(handle.read())
     for code in (0, 15):
         case = dict(vectors)
         if code == louder:
@@ -104,6 +107,30 @@ def test_noise_post_tells_path_a_from_path_c(tmp_path):
     code, figures, error = run_post("int1_noise_post.py", tmp_path)
     assert code == 0, error
     assert figures["vn_20k_nv"] > expected * 1e9 * 1.02
+
+
+def test_noise_post_finds_paths_of_a_flat_netlist_by_their_nets(tmp_path):
+    vectors, expected = noise_case()
+    renamed = {"xota.xpa.xmp": "x0", "xota.xpb.xmp": "x5", "xota.xmop": "x15"}
+    flat = {}
+    for name, values in vectors.items():
+        for old, new in renamed.items():
+            name = name.replace(f".xint1.{old}.", f".xint1.{new}.")
+        flat[name] = values
+    write_codes(tmp_path, flat, netlist="int1_flat.spice")
+    code, figures, error = run_post("int1_noise_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["vn_20k_nv"] == pytest.approx(expected * 1e9, rel=0.01)
+    assert figures["chopped_devices"] == 2
+
+
+def test_noise_post_fails_without_netlist(tmp_path):
+    vectors, _ = noise_case()
+    write_codes(tmp_path, vectors)
+    (tmp_path / "cells.spice").unlink()
+    code, _, error = run_post("int1_noise_post.py", tmp_path)
+    assert code != 0
+    assert "cells.spice" in error
 
 
 def test_noise_post_fails_when_a_device_is_missing(tmp_path):
