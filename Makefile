@@ -6,10 +6,30 @@ PYTHON    ?= python3
 CONFIG    := signoff/tatchop.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL      := build/ctrl
+GDS       := build/gds
+EXTRACTED := build/extracted
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim check test time50 accuracy crossed loop-sweep plots clean
+.PHONY: all gds extract sim check test time50 accuracy crossed loop-sweep paths plots clean
 
-all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice
+all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice gds extract
+
+# drawn first integrator
+gds: $(GDS)/tatchop_int1.gds
+
+$(GDS)/tatchop_int1.gds: layout/tatchop_int1.tcl
+	mkdir -p $(GDS)
+	cd $(GDS) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tatchop_int1.tcl > magic.log 2>&1
+	test -s $@
+
+# its extraction, fingers merged for the whole-circuit benches
+extract: $(EXTRACTED)/tatchop_int1_merged.spice
+
+$(EXTRACTED)/tatchop_int1.spice: $(GDS)/tatchop_int1.gds spice/tatchop_int1.spice
+	signoff extract signoff/tatchop_int1.toml tatchop_int1
+
+$(EXTRACTED)/tatchop_int1_merged.spice: $(EXTRACTED)/tatchop_int1.spice flow/merge_fingers.py
+	$(PYTHON) flow/merge_fingers.py $< --output $@
 
 # controller for d_cosim
 $(CTRL)/tatchop_ctrl.vvp: rtl/tatchop_ctrl.sv rtl/tatchop_ctrl_cosim.sv
@@ -61,12 +81,19 @@ LOOP_CASES := --case tt:1.003:1.007:0.237 --case ss:1.238:1.236:0.245 \
 loop-sweep:
 	cd bench && $(PYTHON) loop_sweep.py $(LOOP_CASES)
 
+# int1's paths one by one, on the schematic, whose inner subcircuits the
+# bench instantiates
+paths: all
+	signoff sim $(CONFIG) int1_paths --schematic --corner tt,ss,ff
+
 # datasheet plots from fresh runs at tt
 plots: all
 	signoff sim $(CONFIG) convert int1_noise --corner tt --out build/plots
 	$(PYTHON) doc/plots/make_plots.py \
 	    --convert-run build/plots/spec/convert/tt \
 	    --noise-run build/plots/spec/int1_noise/tt
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(GDS)/tatchop_int1.gds \
+	    --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --output doc/plots/int1_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

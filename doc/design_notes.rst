@@ -514,6 +514,57 @@ Fix
    1.012 to 1.025 at ff, with ``rc_cal_trim`` at 1.025 at most, and the
    crossed corners of record R4 stayed between 0.983 and 1.283.
 
+20. Extracted first integrator slowed the whole circuit twofold
+================================================================
+
+Symptom
+   With the drawn int1's extracted netlist, run ``wake`` at tt took 12
+   minutes against 5.3 minutes on the schematic, and a convert run would
+   have passed the CI budget.
+
+Cause
+   Magic writes every finger of a transistor as a transistor of its own, so
+   int1 came out with 441 MOSFETs against 146 drawn devices. A 3 us
+   transient of int1 alone with its three chop clocks running (scratch
+   deck, tt, 0.1 ns step) took 57 s on the schematic, 79 s on the
+   extraction with the fingers merged and more than 7 minutes on the
+   extraction as written, when it was stopped.
+
+Fix
+   ``make extract`` takes the extraction that ``signoff extract`` writes and
+   merges each group of fingers with the same nets, model, width and length
+   into one transistor with m equal to their count (flow/merge_fingers.py),
+   keeping every parasitic capacitor. tatchop.toml simulates that netlist
+   through its ``extracted`` key, which signoff matches against the
+   schematic. The kit scales mismatch by 1/sqrt(m), so a merged device
+   draws the same spread as its fingers. Run ``int1_noise`` at tt gave
+   23.512 nV/rtHz on both netlists. The configuration of the drawn block
+   alone keeps signoff's own extraction.
+
+21. Extracted C1 above the replica's (open)
+============================================
+
+Symptom
+   On the extracted int1, the gain of run ``int1_psrr`` at 100 kHz fell by
+   0.42 dB to 0.52 dB at each corner against the schematic, as if C1 had
+   grown by 5 %.
+
+Cause
+   The extraction puts 410 fF between outn and vgp (and 406 fF between outp
+   and vgn) besides the MIM devices, 4.9 % of C1, and the bank's units carry
+   the same share. A lone 10.66 um unit extracted by Magic alone gives
+   10.7 fF between its own plates, which is the kit's metal4-over-metal3
+   area capacitance (84 aF/um2) over the unit's area with its edges. The
+   extraction rules do not treat the capm plate as a shield between the two,
+   so the unit's own field is suspected to be counted twice (not isolated
+   from a real fringe field).
+
+Status
+   Not mended. The replica in tatchop_rccal is still a schematic, so the
+   calibration sets the replica's RC and the drawn int1 runs 4.9 % above it
+   in the whole-circuit benches. A replica drawn from the same units would
+   carry the same share, and the calibration would take it up.
+
 ==========
  Records
 ==========
@@ -742,3 +793,51 @@ pd_current 2.5, so the five convert runs hold about 283 of the 367
 CPU-minutes that the whole run took. A clean-clone run of the next commit,
 0817d20, which changes documents and plots only, exited 0 in 3203 s (53
 minutes) with the same verdict and the same figure in every row.
+
+R8. Drawn first integrator
+===========================
+
+layout/tatchop_int1.tcl draws tatchop_int1 from the kit's generators in
+three blocks and a top cell, 307.3 um by 231.9 um (71274 um2). The core
+(140.3 um by 81.7 um) holds the six input-pair halves in wells of their own
+in the order A B C C B A about the row's centre, each path's tail halves
+above its pair and load halves below, dummies at the row ends, and each
+path's choppers and phase driver beside it. The amplifier (143.0 um by
+73.7 um) holds the second stage and the common-mode amplifier's pairs in
+A B B A order with end dummies, the Miller capacitors and the sense network
+mirrored, and the resistors as straight strips in series. The array (263.7
+um by 134.2 um) holds C1 and the bank of both sides in one checkerboard of
+8 rows by 13 columns of unit MIM sites, with dummy end columns, the
+virtual-ground plates on metal4 and the output plates on metal3, and R1 as
+two strips a side ordered dummy p n n p dummy. The top cell joins the
+blocks on metal2 and metal3 in two channels, and labels every port on
+metal.
+
+Run ``signoff run signoff/tatchop_int1.toml`` passed DRC (KLayout's kit deck
+and Magic's full rules), LVS, pex, int1_pm and the layout fault, last line
+SIGNOFF PASS. The extraction (C only) holds 4550 fF of wiring capacitance,
+most of it on the outputs (1136 fF on outn, 1123 fF on outp, each with
+about 410 fF to the other side's virtual ground, note 21) and the virtual
+grounds (645 fF and 638 fF). The table compares stab_int1 on the extraction
+of that run with the schematic (run of the same bench after the ports were
+split), worse trim code.
+
+========  ======  ==============  ==============  ==============  ==============
+Corner    Temp    pm schematic    pm extracted    cmfb schem.     cmfb extr.
+========  ======  ==============  ==============  ==============  ==============
+tt        -40 C   93.0 deg        72.7 deg        76.6 deg        75.2 deg
+tt        85 C    85.9 deg        69.7 deg        72.0 deg        70.3 deg
+ss        -40 C   89.8 deg        70.7 deg        80.2 deg        78.4 deg
+ss        85 C    89.4 deg        72.5 deg        76.5 deg        74.8 deg
+ff        -40 C   88.2 deg        68.9 deg        70.7 deg        69.3 deg
+ff        85 C    80.9 deg        65.6 deg        65.7 deg        63.7 deg
+========  ======  ==============  ==============  ==============  ==============
+
+The OTA's unity-gain frequency with the block's own load fell from 104 MHz
+to 93 MHz at ff, 85 C, and its output common mode in that bench moved from
+-6 mV to -21 mV against vcmo at ff (to -53 mV at ss); neither cause was
+isolated. On signoff's extraction, int1_noise gave 23.51, 21.52 and 23.88
+nV/rtHz at tt, ss and ff against 22.21, 21.95 and 23.50 on the schematic,
+and int1_psrr 81.8 dB worst over 8 samples a corner against 81.1 dB. With
+the fingers merged (note 20), int1_noise at tt gave the same 23.51.
+

@@ -286,8 +286,9 @@ that held and the run that covers it.
 5. Changes to the plan
 ======================
 
-The plan was changed once after the crossed corners. The table gives the
-case that forced the change and the run that covers it.
+The plan was changed once after the crossed corners and twice when the
+first integrator was drawn. The table gives the case that forced each
+change and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -306,3 +307,19 @@ case that forced the change and the run that covers it.
        4.32 pF), so the bank spans x0.96 to x1.34 and a typical die takes
        code 2.
      - rc_cal_high_hot, rc_cal rows (design notes, note 19)
+   * - P2
+     - Once int1 is drawn, its extracted netlist is flat, so no bench can
+       reach the OTA alone to open its loops (review W1).
+     - blocks int1_pm
+     - int1 has the OTA's inputs (ainp, ainn) and its common-mode loop
+       (cms, cmi) as ports apart from vgp and vgn, and the modulator joins
+       them. stab_int1 opens both loops of the whole drawn block.
+     - int1_pm, int1_cmfb_pm on the extracted block
+   * - P3
+     - The extraction writes every finger as a transistor, which made the
+       whole-circuit benches more than twice as slow.
+     - blocks the CI budget
+     - The macro's configuration simulates the extraction with parallel
+       fingers merged (``extracted`` key), and the drawn block's own
+       configuration keeps signoff's extraction.
+     - design notes, note 20

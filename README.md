@@ -17,7 +17,7 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 | Block | File | Contents |
 |---|---|---|
-| tatchop_int1 | spice/tatchop_int1.spice | R1, C1 with a 4-bit bank, two-stage Miller OTA with three chopped pfet_01v8_lvt paths, non-overlap phase drivers, CMFB, reset |
+| tatchop_int1 | spice/tatchop_int1.spice, layout/tatchop_int1.tcl | R1, C1 with a 4-bit bank, two-stage Miller OTA with three chopped pfet_01v8_lvt paths, non-overlap phase drivers, CMFB, reset; drawn in Magic from the kit's generators |
 | tatchop_int2 | spice/tatchop_int2.spice | R2, C2 with a 4-bit bank and Rz, two-stage Miller OTA with CMFB, reset |
 | tatchop_quant | spice/tatchop_quant.spice | resistor ladder, three StrongARM comparators with averaged inputs, SR latches, retiming latches on clkr |
 | tatchop_dac | spice/tatchop_dac.spice | three 15 kΩ res_high_po units per side with break-before-make reference switches |
@@ -69,12 +69,12 @@ The model rows (sndr, noise_rise, the stretch rows and agreement), the controlle
 
 `make sim` builds the controller and runs the convert bench at the typical corner, printing its figures. The project rows `headroom` and `low_rc_low_supply` add two more runs of the same bench at tt, with vcmi = 0.55 V and with vdd = 1.62 V.
 
-`make check` builds everything from source, runs the unit tests of the measurement code and runs `signoff run` on every configuration in `signoff/`. It is the command that CI runs.
+`make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its extraction), runs the unit tests of the measurement code and runs `signoff run` on every configuration in `signoff/`: `tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone. It is the command that CI runs.
 
-Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run and `make plots` remakes the datasheet plots.
+Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run, `make paths` runs each chopped path of int1 on its own (on the schematic, whose inner subcircuits the bench holds) and `make plots` remakes the datasheet plots and the layout picture.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which is where this work ends: the rows above that are not met, and the parts not built yet, are listed there with their reasons.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (with its Python module under `$PYTHON_EXE` for the layout picture), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and the `signoff` command, which is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which is where this work ends: the rows above that are not met, and the parts not built yet, are listed there with their reasons.
 
-signoff's kind models does not check that the corners are there, that the blocks are transistors or that a figure comes from a simulation. In this project every bench simulates the blocks of `spice/` on the kit's devices at the corner that signoff sets, and the controller runs as RTL in d_cosim or, in the power-down bench, as its synthesised kit cells at transistor level.
+signoff's kind models does not check that the corners are there, that the blocks are transistors or that a figure comes from a simulation. In this project every bench simulates the blocks of `spice/` on the kit's devices at the corner that signoff sets, the first integrator as its extracted layout, and the controller runs as RTL in d_cosim or, in the power-down bench, as its synthesised kit cells at transistor level.
