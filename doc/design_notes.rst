@@ -565,6 +565,54 @@ Status
    in the whole-circuit benches. A replica drawn from the same units would
    carry the same share, and the calibration would take it up.
 
+22. SNDR fell with the extracted first integrator (open)
+========================================================
+
+Symptom
+   Run ``convert`` on the extraction with fingers merged (note 20) gave
+   56.46 dB at tt, 58.06 dB at ss and 55.81 dB at ff against 65.33, 62.08
+   and 57.20 dB on the schematic, and the headroom row (ss, vcmi = 0.55 V)
+   53.98 dB against 58.91 dB, 0.02 dB under its limit. The signal stays at
+   -6.1 dBFS. At tt the in-band residue away from the tone rose from -70.5
+   dBFS to -61.8 dBFS (CI of b3b5c13 against this run), most of it in the
+   band's lowest bin at 33 kHz (-80.8 to -63.2 dBFS).
+
+Cause
+   Not isolated. The extraction gives the three paths unequal parasitics:
+   path A's gate nets carry 40.8 fF against 29.3 fF on path C, its tail node
+   132 fF against 111 fF, and path A's nets couple to path B's by 5.7 fF to
+   6.4 fF. Chopping each path at fs/4 or fs/8 is equivalent to chopping at
+   fs/2 only while the paths are equal, so an imbalance is suspected to fold
+   quantization noise into the band. C1's 4.9 % excess (note 21) and the
+   OTA's lower bandwidth (record R8) are the other suspects.
+
+Status
+   Open. Two scratch convert runs at tt were started to tell the suspects
+   apart, one without the capacitors on the paths' own nets and one without
+   the outp-to-vgn and outn-to-vgp capacitors of note 21. The headroom row
+   stands in ``signoff/pending``. Low_rc_low_supply (ff, 1.62 V) gave 65.83
+   dB and pd_current 1.64 uA on the same netlist.
+
+23. Second integrator held low through WAKE at ss (open)
+=========================================================
+
+Symptom
+   Run ``wake`` at ss on the extracted int1 gave a common-mode error of
+   750.87 mV at ready, all of it int2's (int1 13.1 mV). int2's outputs fall
+   to about 0.03 V at 0.3 us after pd falls and stay there until RUN, when
+   they recover. At tt and ff the error is 4.13 mV and 0.85 mV.
+
+Cause
+   Not isolated. The same bench on the schematic (``--schematic``) shows
+   int2's outputs low from 0.3 us to about 1 us as well, but back at 0.78 V
+   and 0.84 V by 2.6 us (0.32 mV at ready). With the extracted int1, whose
+   outputs sit about 40 mV lower during WAKE, they do not come back. int2's
+   common-mode loop is suspected to have a second, slow or stuck state at
+   ss that its start-up does not leave.
+
+Status
+   Open, in ``signoff/pending``.
+
 ==========
  Records
 ==========
