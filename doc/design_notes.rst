@@ -589,8 +589,9 @@ Cause
 Status
    Open. Two scratch convert runs at tt were started to tell the suspects
    apart, one without the capacitors on the paths' own nets and one without
-   the outp-to-vgn and outn-to-vgp capacitors of note 21. The headroom row
-   stands in ``signoff/pending``. Low_rc_low_supply (ff, 1.62 V) gave 65.83
+   the outp-to-vgn and outn-to-vgp capacitors of note 21. They ran at low
+   priority beside CI and stopped at the bench's 100-minute limit with no
+   result. The headroom row stands in ``signoff/pending``. Low_rc_low_supply (ff, 1.62 V) gave 65.83
    dB and pd_current 1.64 uA on the same netlist.
 
 23. Second integrator held low through WAKE at ss (open)
@@ -606,7 +607,7 @@ Cause
    Not isolated. The same bench on the schematic (``--schematic``) shows
    int2's outputs low from 0.3 us to about 1 us as well, but back at 0.78 V
    and 0.84 V by 2.6 us (0.32 mV at ready). With the extracted int1, whose
-   outputs sit about 40 mV lower during WAKE, they do not come back. int2's
+   outputs sit about 50 mV lower during WAKE, they do not come back. int2's
    common-mode loop is suspected to have a second, slow or stuck state at
    ss that its start-up does not leave.
 
@@ -888,4 +889,18 @@ isolated. On signoff's extraction, int1_noise gave 23.51, 21.52 and 23.88
 nV/rtHz at tt, ss and ff against 22.21, 21.95 and 23.50 on the schematic,
 and int1_psrr 81.8 dB worst over 8 samples a corner against 81.1 dB. With
 the fingers merged (note 20), int1_noise at tt gave the same 23.51.
+
+With the extracted first integrator (commit 9f7f1cd), a clean-clone run
+with an empty HOME exited 0 in 6017 s (100.3 minutes), over the 100-minute
+budget: 118 tests passed, tatchop lock PASS, spec OPEN with 23 of 37 items
+passed, faults PASS (2 of 2), last line SIGNOFF OPEN, and tatchop_int1
+SIGNOFF PASS. The spec group took 5909 s, held by the five convert runs.
+Two scratch convert runs at low priority shared the machine for its first
+75 minutes. Run ``time50`` at tt took 422.5 s of CPU on the extraction with
+fingers merged against 336.7 s on the schematic, run side by side, with
+the same Newton iterations (143851 and 144710), so the extraction costs a
+quarter more a clock. In a 3 us transient of int1 alone (scratch deck),
+moving the extraction's couplings under 1 fF to ground at both nets, which
+keeps every net's total, took 65.8 s against 86.9 s, as fast as the
+schematic (67.4 s). That change is not made yet.
 

@@ -29,24 +29,24 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-Every figure below is from the schematic (the blocks of `spice/` on the kit's transistors, with junction areas and estimated wire loads), from the `signoff run` that `.ci/run` made on a clean clone of commit b3b5c13, whose code this commit keeps. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
+The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel fingers merged. The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 9f7f1cd, whose code this commit keeps. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz | ≥ 54 dB | 65.33 dB | convert, tt |
-| convert, every corner | ≥ 54 dB | 57.20 dB at ff (65.33 tt, 62.08 ss) | convert, tt ss ff |
-| power, active | ≤ 6 mW | 2.35 mW | convert, tt |
-| wake, pd falling to ready | ≤ 5 µs | 2.67 µs (every corner) | wake, tt ss ff |
-| wake_cm, common mode at ready | ≤ 20 mV | 12.1 mV at ss | wake, tt ss ff |
-| pd_current, ff, 85 °C | ≤ 5 µA | 1.51 µA | pd_current, ff |
-| int1_noise at 20 kHz, chopping on (estimate from .noise) | ≤ 30 nV/√Hz | 23.5 at ff (22.2 tt, 22.0 ss) | int1_noise, trim codes 0 and 15 |
-| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias | ≥ 46 dB | 79.6 dB at ss | int1_psrr, trim codes 0 and 15 |
-| int1_pm, int1_cmfb_pm | ≥ 45° | 80.7°, 64.5° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
+| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz (extracted int1) | ≥ 54 dB | 56.46 dB | convert, tt |
+| convert, every corner (extracted int1) | ≥ 54 dB | 55.81 dB at ff (56.46 tt, 58.06 ss) | convert, tt ss ff |
+| power, active (extracted int1) | ≤ 6 mW | 2.37 mW | convert, tt |
+| wake, pd falling to ready (extracted int1) | ≤ 5 µs | 2.67 µs (every corner) | wake, tt ss ff |
+| wake_cm, common mode at ready (extracted int1) | ≤ 20 mV | 750.9 mV at ss, not met (4.1 tt, 0.85 ff) | wake, tt ss ff |
+| pd_current, ff, 85 °C (extracted int1) | ≤ 5 µA | 1.64 µA | pd_current, ff |
+| int1_noise at 20 kHz, chopping on, estimate from .noise (extracted) | ≤ 30 nV/√Hz | 23.9 at ff | int1_noise, trim codes 0 and 15 |
+| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias (extracted) | ≥ 46 dB | 78.7 dB | int1_psrr, trim codes 0 and 15 |
+| int1_pm, int1_cmfb_pm (extracted) | ≥ 45° | 65.6°, 63.7° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
 | int2_pm, int2_cmfb_pm | ≥ 45° | 46.5° (ff, −40 °C), 65.6° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
 | bias_start | ≤ 1 µs | 0.123 µs at ss | bias_start |
 | ctrl_reset, unknown outputs | 0 | 0 | ctrl_reset (RTL in Icarus) |
-| headroom, vcmi = 0.55 V (project row) | ≥ 54 dB | 58.91 dB | convert, ss |
-| low_rc_low_supply, vdd = 1.62 V (project row) | ≥ 54 dB | 65.99 dB | convert, ff |
+| headroom, vcmi = 0.55 V (project row, extracted int1) | ≥ 54 dB | 53.98 dB, not met | convert, ss |
+| low_rc_low_supply, vdd = 1.62 V (project row, extracted int1) | ≥ 54 dB | 65.83 dB | convert, ff |
 | quant_threshold (project row) | ≤ 5 % | 1.89 % at tt | quant |
 | quant_decision, 2 mV at the comparator (project row) | ≤ 3 ns | 1.54 ns at ss | quant |
 | rc_cal_low, rc_cal_high, rc_cal_trim (project rows) | ≥ 0.97, ≤ 1.30, ≤ 1.06 | 1.012 (ff), 1.192 (ss), 1.025 (ff) | rc_cal, 8 samples a corner |
@@ -57,13 +57,17 @@ Every figure below is from the schematic (the blocks of `spice/` on the kit's tr
 | retime_delay, clk to clkr (project row) | 2.5 ns to 4.7 ns | 3.69 ns to 4.15 ns | clkbuf |
 | clock_runts (project row) | 0 | 0 | clkbuf |
 
-C1 and C2 at code 0 sit 1.5 bank units under nominal. The calibration settles on code 2 at tt, 0 at ss and 13 at ff, so both RC products of the loop sit between 1.01 and 1.03 of nominal on a fast or typical die, and a slow die keeps its own product of about 1.19. Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows and the CPU profile are recorded in `doc/design_notes.rst`.
+The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 65.6° at worst (ff, 85 °C) on signoff's own extraction and catches its layout fault: SIGNOFF PASS.
 
-The datasheet plots (`doc/plots`) come from the same run at tt, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs.
+With the extracted first integrator the SNDR fell at every corner (65.33 to 56.46 dB at tt on the schematic and the extraction), so headroom misses by 0.02 dB, and at ss the second integrator's outputs stay near ground through WAKE. Neither cause is isolated yet (design notes 22 and 23). C1 and C2 at code 0 sit 1.5 bank units under nominal. The calibration settles on code 2 at tt, 0 at ss and 13 at ff. Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows and the CPU profile are recorded in `doc/design_notes.rst`, all on the schematic.
+
+The spectrum and noise plots (`doc/plots`) come from the CI of commit b3b5c13 on the schematic, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs with the layout picture.
 
 ![Output spectrum at tt](doc/plots/convert_spectrum_tt.png)
 
-The model rows (sndr, noise_rise, the stretch rows and agreement), the controller's self-checking bench and flow rows, and the first integrator's layout are not built yet.
+![Drawn first integrator](doc/plots/int1_layout.png)
+
+The model rows (sndr, noise_rise, the stretch rows and agreement) and the controller's self-checking bench and flow rows are not built yet.
 
 ## Commands
 
