@@ -357,6 +357,10 @@ def sndr_db(signal, sample_rate, tone, band_low, band_high):
     The tone must fall exactly on a bin. The tone's main lobe (three bins)
     is the signal; every other bin of the band is noise and distortion, and
     the noise under the lobe is taken as their mean.
+
+    The window-weighted mean is removed, not the plain one. The plain mean
+    leaves a residue of the large out-of-band noise's end-point terms in the
+    window's DC lobe, which lands in bin 1 and so in a band that starts there.
     """
     x = _finite_vector("signal", signal, 16)
     length = x.size
@@ -371,7 +375,8 @@ def sndr_db(signal, sample_rate, tone, band_low, band_high):
         raise MeasureError("tone is outside the band")
 
     window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
-    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    weighted_mean = np.dot(x, window) / window.sum()
+    power = np.abs(np.fft.rfft((x - weighted_mean) * window)) ** 2
 
     lobe = [k for k in (tone_bin - 1, tone_bin, tone_bin + 1) if k >= 1]
     band = list(range(low_bin, high_bin + 1))

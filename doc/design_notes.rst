@@ -639,26 +639,30 @@ gives the long record of 32000 codes beside them.
 =================  ======  ======  =======  =======  =======  =======  =====
 Case               RC1     RC2     Delay    Long     960 med  960 min  Outer
 =================  ======  ======  =======  =======  =======  =======  =====
-tt                 1.003   1.007   0.237    64.7     61.8     51.5     0.32
-ss                 1.238   1.236   0.245    63.1     60.0     55.5     0.18
-ff, trimmed        1.004   1.013   0.243    64.6     63.1     55.8     0.33
-ff, untrimmed      0.785   0.777   0.243    54.3     51.6     44.8     0.71
-ff, one code low   0.982   0.991   0.243    64.3     58.8     51.2     0.35
-ss, low RC         1.004   1.013   0.245    64.8     57.2     51.5     0.34
-tt, high RC        1.238   1.236   0.237    61.6     61.3     55.1     0.18
-nominal            1.000   1.000   0.150    69.7     60.0     51.8     0.25
-nominal            1.000   1.000   0.200    68.1     64.1     51.7     0.29
-nominal            1.000   1.000   0.300    59.0     56.1     51.5     0.44
-high RC            1.238   1.236   0.300    64.1     61.8     55.6     0.23
+tt                 1.003   1.007   0.237    64.7     64.4     60.3     0.32
+ss                 1.238   1.236   0.245    63.1     62.0     59.1     0.18
+ff, trimmed        1.004   1.013   0.243    64.6     64.5     60.0     0.33
+ff, untrimmed      0.785   0.777   0.243    54.3     52.5     47.3     0.71
+ff, one code low   0.982   0.991   0.243    64.3     62.7     59.1     0.35
+ss, low RC         1.004   1.013   0.245    64.8     63.5     60.2     0.34
+tt, high RC        1.238   1.236   0.237    61.6     61.9     57.0     0.18
+nominal            1.000   1.000   0.150    69.7     65.1     61.9     0.25
+nominal            1.000   1.000   0.200    68.1     65.5     62.9     0.29
+nominal            1.000   1.000   0.300    59.0     59.8     52.5     0.44
+high RC            1.238   1.236   0.300    64.1     62.7     59.3     0.23
 =================  ======  ======  =======  =======  =======  =======  =====
 
 Delays are in clock periods, SNDR in dB at -6 dBFS, 100 kHz, 10 kHz to
 500 kHz, and "Outer" is the share of codes 0 and 3. The loop delay
 measured this way is 0.24 Ts at every locked corner, so the trimmed loop
 holds 63.1 dB to 64.7 dB over a long record, and the untrimmed fast corner
-would give 54.3 dB. A single 960-code window of the ideal loop ranges from
-about 51 dB to 64 dB with the start state, so the convert rows' 54 dB can
-be missed by a circuit that is as good as the ideal loop.
+would give 54.3 dB. The 960-code columns were made again once sndr_db
+removed the window-weighted mean (note 22). At the three locked pairings
+the worst 960-code window of the ideal loop is now 59.1 dB to 60.3 dB and
+the median 62.0 dB to 64.5 dB, against 51.5 dB to 55.8 dB and 60.0 dB to
+63.1 dB with the plain mean removed. A circuit as good as the ideal loop
+therefore keeps about 5 dB above the convert rows' 54 dB. The long records
+did not move.
 
 R2. Paths of the first integrator under mismatch
 =================================================

@@ -92,6 +92,42 @@ def test_sndr_of_tone_in_white_noise():
     assert sndr_db(x, rate, tone, 10e3, 500e3) == pytest.approx(expected, abs=0.3)
 
 
+def plain_mean_sndr_db(x, tone_bin, high_bin):
+    # The estimate as it stood before, plain mean removed ahead of the window
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(x.size) / x.size)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    lobe = [tone_bin - 1, tone_bin, tone_bin + 1]
+    noise = [k for k in range(1, high_bin + 1) if k not in lobe]
+    return 10 * math.log10(power[lobe].sum() / (power[noise].mean() * high_bin))
+
+
+def test_sndr_ignores_out_of_band_end_terms():
+    # A strong incoherent tone far out of band stands in for the modulator's
+    # shaped noise. Its partial period shifts the plain mean, and that
+    # residue leaks through the window's DC lobe into bin 1 (33.3 kHz).
+    rate, length = 32e6, 960
+    n = np.arange(length)
+    amplitude, sigma = 0.5, 0.003
+    band_fraction = (500e3 - 10e3) / (rate / 2)
+    expected = 10 * math.log10((amplitude**2 / 2) / (sigma**2 * band_fraction))
+    tone = amplitude * np.sin(2 * math.pi * 100e3 * n / rate)
+    far = np.sin(2 * math.pi * 5.31e6 * n / rate + 1.0)
+
+    weighted, plain = [], []
+    for seed in range(32):
+        x = tone + far + np.random.default_rng(seed).normal(0, sigma, length)
+        weighted.append(sndr_db(x, rate, 100e3, 10e3, 500e3))
+        plain.append(plain_mean_sndr_db(x, 3, 15))
+
+    # average noise power over the seeds, since one 960-code record holds
+    # only twelve noise bins
+    def pooled(figures):
+        return -10 * math.log10(np.mean(10 ** (-np.array(figures) / 10)))
+
+    assert pooled(weighted) == pytest.approx(expected, abs=1)
+    assert pooled(plain) < expected - 3
+
+
 def test_sndr_follows_amplitude():
     rate, length = 32e6, 32000
     n = np.arange(length)
