@@ -17,9 +17,14 @@ all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice gds extract
 # drawn first integrator
 gds: $(GDS)/tatchop_int1.gds
 
+# Magic exits 0 after a Tcl error and leaves an old GDS behind, so the target
+# goes first and the log is read for errors.
 $(GDS)/tatchop_int1.gds: layout/tatchop_int1.tcl
 	mkdir -p $(GDS)
+	rm -f $@
 	cd $(GDS) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tatchop_int1.tcl > magic.log 2>&1
+	@if grep -n -i 'error' $(GDS)/magic.log; then \
+	    echo "magic reported errors, see $(GDS)/magic.log" >&2; rm -f $@; exit 1; fi
 	test -s $@
 
 # its extraction, fingers merged for the whole-circuit benches
@@ -98,11 +103,25 @@ plots: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side
+# Each run writes its own log, printed in turn once every run has ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: all test
-	@status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config started $$(date -u +%H:%M:%S)"; \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; \
+	      echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo; echo "==== signoff run $$config (ended $$(date -u -r build/check/$$name.status +%H:%M:%S))"; \
+	    cat build/check/$$name.log; \
+	    test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 	done; \
 	exit $$status
 
