@@ -10,7 +10,7 @@ GDS       := build/gds
 EXTRACTED := build/extracted
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all gds extract sim check test time50 accuracy crossed loop-sweep paths plots clean
+.PHONY: all gds extract sim check test mim-check time50 accuracy crossed loop-sweep paths plots clean
 
 all: $(CTRL)/tatchop_ctrl.vvp $(CTRL)/tatchop_ctrl_gates.spice gds extract
 
@@ -35,6 +35,13 @@ $(EXTRACTED)/tatchop_int1.spice: $(GDS)/tatchop_int1.gds spice/tatchop_int1.spic
 
 $(EXTRACTED)/tatchop_int1_merged.spice: $(EXTRACTED)/tatchop_int1.spice flow/merge_fingers.py
 	$(PYTHON) flow/merge_fingers.py $< --output $@
+
+# The extraction counts every MIM's metal4-over-metal3 capacitance a second
+# time. A lone unit shows that the double count is still there, and the drawn
+# int1's plate pairs are checked with it taken off.
+mim-check: $(EXTRACTED)/tatchop_int1.spice
+	sh flow/mim_unit.sh build/mim_unit
+	$(PYTHON) flow/mim_share.py $<
 
 # controller for d_cosim
 $(CTRL)/tatchop_ctrl.vvp: rtl/tatchop_ctrl.sv rtl/tatchop_ctrl_cosim.sv
@@ -63,14 +70,15 @@ accuracy: all
 	signoff sim $(CONFIG) piece piece_tight --corner tt --out build/accuracy
 	cd bench && $(PYTHON) piece_compare.py ../build/accuracy/spec/piece/tt ../build/accuracy/spec/piece_tight/tt
 
-# shortest bench of each block at the crossed corners, outside sign-off
+# shortest bench of each block at the crossed corners, outside sign-off, and
+# the whole circuit's wake at the supply and temperature crossings
 CROSSED      := corners/crossed.toml
 CROSS_BENCHES := bias_start stab_int1 stab_int2 int1_psrr quant dac_match clkbuf rc_cal
 crossed: all
 	mkdir -p build
-	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ss --at vdd=1.98 --at temp=-40,85 \
+	signoff sim $(CROSSED) $(CROSS_BENCHES) wake --samples 0 --corner ss --at vdd=1.98 --at temp=-40,85 \
 	    --out build/crossed/ss_1v98 | tee build/crossed_ss_1v98.txt
-	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ff --at vdd=1.62 --at temp=-40,85 \
+	signoff sim $(CROSSED) $(CROSS_BENCHES) wake --samples 0 --corner ff --at vdd=1.62 --at temp=-40,85 \
 	    --out build/crossed/ff_1v62 | tee build/crossed_ff_1v62.txt
 	signoff sim $(CROSSED) $(CROSS_BENCHES) --samples 0 --corner ss_lowrc,tt_lowrc,ff_highrc,tt_highrc \
 	    --out build/crossed/rc | tee build/crossed_rc.txt
@@ -107,7 +115,7 @@ test:
 # Each run writes its own log, printed in turn once every run has ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all test
+check: all test mim-check
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -541,29 +541,47 @@ Fix
    23.512 nV/rtHz on both netlists. The configuration of the drawn block
    alone keeps signoff's own extraction.
 
-21. Extracted C1 above the replica's (open)
-============================================
+21. Extracted C1 above the replica's
+=====================================
 
 Symptom
    On the extracted int1, the gain of run ``int1_psrr`` at 100 kHz fell by
    0.42 dB to 0.52 dB at each corner against the schematic, as if C1 had
-   grown by 5 %.
+   grown by 5 %. Beside the MIM devices, the extraction puts 410.09 fF
+   between outn and vgp and 406.43 fF between outp and vgn, and the bank's
+   units carry the same share.
 
 Cause
-   The extraction puts 410 fF between outn and vgp (and 406 fF between outp
-   and vgn) besides the MIM devices, 4.9 % of C1, and the bank's units carry
-   the same share. A lone 10.66 um unit extracted by Magic alone gives
-   10.7 fF between its own plates, which is the kit's metal4-over-metal3
-   area capacitance (84 aF/um2) over the unit's area with its edges. The
-   extraction rules do not treat the capm plate as a shield between the two,
-   so the unit's own field is suspected to be counted twice (not isolated
-   from a real fringe field).
+   The extraction counts the metal4-over-metal3 capacitance inside every
+   MIM a second time. The kit's Magic technology file orders the capm plane
+   after every metal, so no shield lies between metal3 and metal4 and their
+   84.03 aF/um2 applies under the top plate as well. In silicon the capm
+   top plate lies between the two metals on the metal4 net, and the kit's
+   MIM model already holds the field between the plates. Lone units
+   extracted with signoff's settings isolated this. A 10.66 um unit gave
+   10.2546 fF between its plates beside the device, and the same metals
+   with no capm gave exactly the same. Contacting the top plate at its edge
+   took the figure from 11.17 fF to 2.15 fF with the device unchanged, and a
+   unit of twice the area nearly doubled it. Of the 410.09 fF, 369.17 fF
+   is this double count (4.38 % of the model's 234.29 fF a unit at tt), and
+   the remaining 40.92 fF (0.49 % of C1) is real. It comes from the
+   sidewall to each unit's bottom-plate contact, the tabs and the array's
+   wiring. The Miller capacitors carry 82.88 fF (4.3 %) of double count
+   each.
 
 Status
-   Not mended. The replica in tatchop_rccal is still a schematic, so the
-   calibration sets the replica's RC and the drawn int1 runs 4.9 % above it
-   in the whole-circuit benches. A replica drawn from the same units would
-   carry the same share, and the calibration would take it up.
+   The units stay as drawn, because the real share is a fifth of one bank
+   step. Giving the replica the double count as well would not be right,
+   and raising it by the real share alone is under the calibration's
+   resolution. The double count stays in signoff's extraction, so every
+   whole-circuit figure on the extraction is made with C1 and its bank
+   about 4.4 % above the silicon's and the Miller capacitors 4.3 % above.
+   It stands in ``signoff/pending`` as a tool row. ``make mim-check``
+   stands in for it: flow/mim_unit.sh extracts a lone unit with and without
+   its capm and fails unless the two agree (the double count is still
+   there) and match the rule above, and flow/mim_share.py takes the rule's
+   amount off every pair of MIM plate nets of the drawn int1 and fails if
+   the real share of any pair reaches 1 %.
 
 22. SNDR fell with the extracted first integrator (open)
 ========================================================
