@@ -536,10 +536,37 @@ Fix
    into one transistor with m equal to their count (flow/merge_fingers.py),
    keeping every parasitic capacitor. tatchop.toml simulates that netlist
    through its ``extracted`` key, which signoff matches against the
-   schematic. The kit scales mismatch by 1/sqrt(m), so a merged device
-   draws the same spread as its fingers. Run ``int1_noise`` at tt gave
-   23.512 nV/rtHz on both netlists. The configuration of the drawn block
-   alone keeps signoff's own extraction.
+   schematic. Run ``int1_noise`` at tt gave 23.512 nV/rtHz on both
+   netlists. The configuration of the drawn block alone keeps signoff's
+   own extraction.
+
+Correction
+   The first merge wrote m alone, and this note said that the kit scales
+   mismatch by 1/sqrt(m). It does not. The kit's MOSFET subcircuits scale
+   it by 1/sqrt(l*w*mult), and m does not set mult, so every merged device
+   drew the spread of a single finger. Each merged transistor is now
+   written with mult equal to its count beside m. In a scratch deck of 40
+   fixed-seed samples at tt, twelve 8 um pfet_01v8_lvt fingers spread their
+   drain current by 0.570 %, the same fingers merged with m and mult by
+   0.585 % and merged with m alone by 2.48 %, all at 456.26 uA nominal.
+   Run ``int1_psrr`` was made again on the corrected netlist (record R8).
+
+   The same step now replaces every coupling under 1 fF between two signal
+   nets (495 of 677) by a capacitor of the same value from each net to vss,
+   so every net keeps its total capacitance, while the couplings between
+   the paths and every capacitor to vdd stay. The extraction then holds 350
+   capacitors in place of 845. On the reduced netlist, run ``time50`` at tt
+   took 3.6 % to 7.2 % less CPU than with the fingers merged alone and 9 %
+   to 10 % more than the schematic, with the same Newton iterations, in two
+   sets of three runs made side by side. Runs ``int1_noise`` and
+   ``stab_int1`` at tt gave 23.512 nV/rtHz on both netlists and phase
+   margins within 0.2 deg (72.68 against 72.73 deg at -40 C, 69.66 against
+   69.71 deg at 85 C), and a 200-clock piece of convert (bench ``piece``,
+   compared by bench/piece_compare.py) gave the same 200 codes with int2's
+   outputs within 4.2 mV. The saving is far below the 24 % that a transient
+   of int1 alone had shown, because device evaluation takes about two
+   thirds of the whole circuit's CPU time and the matrix about an eighth
+   (suspected from the profile, not isolated).
 
 21. Extracted C1 above the replica's
 =====================================
@@ -872,8 +899,11 @@ layout/tatchop_int1.tcl draws tatchop_int1 from the kit's generators in
 three blocks and a top cell, 307.3 um by 231.9 um (71274 um2). The core
 (140.3 um by 81.7 um) holds the six input-pair halves in wells of their own
 in the order A B C C B A about the row's centre, each path's tail halves
-above its pair and load halves below, dummies at the row ends, and each
-path's choppers and phase driver beside it. The amplifier (143.0 um by
+above its pair and load halves below, and dummies at the row ends. The
+three paths' choppers and phase drivers stand in one row beside the pairs,
+A's at the west end, B's in the middle and C's east of the centre, so the
+choppers of B and C do not sit at their own paths' centroids (design
+review, D4). The amplifier (143.0 um by
 73.7 um) holds the second stage and the common-mode amplifier's pairs in
 A B B A order with end dummies, the Miller capacitors and the sense network
 mirrored, and the resistors as straight strips in series. The array (263.7
