@@ -32,13 +32,17 @@ Cready ready 0 5f
 
 .options klu bypass=1
 .control
+* int2's virtual grounds and tail are read by schematic name, so they go
+* once int2 is drawn (label them in its top cell then).
 save v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.trim3)
 + v(xdut.xcore.trim2) v(xdut.xcore.trim1) v(xdut.xcore.trim0)
++ v(xdut.xcore.xint2.vgp2) v(xdut.xcore.xint2.vgn2) v(xdut.xcore.xint2.tail)
 tran 0.5n 5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n) v(xdut.xcore.trim3)
 + v(xdut.xcore.trim2) v(xdut.xcore.trim1) v(xdut.xcore.trim0)
++ v(xdut.xcore.xint2.vgp2) v(xdut.xcore.xint2.vgn2) v(xdut.xcore.xint2.tail)
 .endc
 
 .end

@@ -78,22 +78,45 @@ xswnn   vgn2  runb  zn    vss  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.15  ad=1.1
 xswnp   vgn2  run   zn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=0.35  ad=2.32  as=2.32  pd=17.16 ps=17.16
 
 * ----------------------------------------------------------------------------
+* Virtual-ground floor
+* ----------------------------------------------------------------------------
+* ibias2 and the output sinks come up before vcmo, and with C2 shorted the
+* virtual grounds follow the outputs through Rz, so outputs held low would
+* keep the pair off until RUN. While run is low, ibias2 therefore flows
+* through a diode above the mirror diode, and a follower on each virtual
+* ground holds it near the pair's turn-on at every corner. The floor lies
+* below the normal virtual-ground level, so the followers carry under 1 uA
+* once int2 has settled. In RUN the diode is shorted and the followers are
+* off.
+
+* floor diode, 2 uA/sq, denser than the followers to lift the floor
+xfd     ibias ibias nbias vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15  ad=0.435 as=0.435 pd=4.16  ps=4.16
+
+* diode short in RUN, 34 mV at ss
+xfs     ibias run   nbias vss  sky130_fd_pr__nfet_01v8      w=2   l=0.15  ad=0.58  as=0.58  pd=5.16  ps=5.16
+
+* Followers, 70 uA each with the outputs at ground. They are short and
+* narrow because their source junctions load the virtual grounds in RUN.
+xflp    vdd   ibias vgp2  vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15  ad=2.32  as=2.32  pd=17.16 ps=17.16
+xfln    vdd   ibias vgn2  vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15  ad=2.32  as=2.32  pd=17.16 ps=17.16
+
+* ----------------------------------------------------------------------------
 * Bias mirror
 * ----------------------------------------------------------------------------
 
 * 20 uA diode, 1.25 uA/sq for low Vdsat in every mirror
-xbd     ibias ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1  ad=4.64  as=4.64  pd=33.16 ps=33.16
+xbd     nbias nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1  ad=4.64  as=4.64  pd=33.16 ps=33.16
 
 * pair tail, 40 uA
-xtail   tail  ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1  ad=9.28  as=9.28  pd=65.16 ps=65.16
+xtail   tail  nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1  ad=9.28  as=9.28  pd=65.16 ps=65.16
 
 * CMFB tails, 10 uA each, 4 % wide to balance the pair at the loads' Vds
-xctp    csp   ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.3 l=1  ad=2.41  as=2.41  pd=17.76 ps=17.76
-xctr    csr   ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.3 l=1  ad=2.41  as=2.41  pd=17.76 ps=17.76
+xctp    csp   nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.3 l=1  ad=2.41  as=2.41  pd=17.76 ps=17.76
+xctr    csr   nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=8.3 l=1  ad=2.41  as=2.41  pd=17.76 ps=17.76
 
 * output sinks, 80 uA each
-xsinkp  outp  ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=64  l=1  ad=18.56 as=18.56 pd=129.16 ps=129.16
-xsinkn  outn  ibias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=64  l=1  ad=18.56 as=18.56 pd=129.16 ps=129.16
+xsinkp  outp  nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=64  l=1  ad=18.56 as=18.56 pd=129.16 ps=129.16
+xsinkn  outn  nbias vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=64  l=1  ad=18.56 as=18.56 pd=129.16 ps=129.16
 
 * ----------------------------------------------------------------------------
 * OTA first stage
@@ -162,6 +185,7 @@ cw_csr    csr    vss  3f
 cw_pb     pb     vss  10f
 cw_pr     pr     vss  3f
 cw_ibias  ibias  vss  10f
+cw_nbias  nbias  vss  5f
 cw_runb   runb   vss  5f
 cw_b0p    b0p    vss  1f
 cw_b1p    b1p    vss  1f

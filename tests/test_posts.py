@@ -242,3 +242,100 @@ def test_convert_post_fails_on_short_run(tmp_path):
     code, _, error = run_post("convert_post.py", tmp_path, convert_env())
     assert code != 0
     assert "before the record" in error
+
+
+# ----------------------------------------------------------------------------
+# wake post
+# ----------------------------------------------------------------------------
+
+WAKE_STEP = 0.25e-9
+PD_FALL = 100e-9
+WAKE_READY = 2.7e-6
+WAKE_COLUMNS = ("v(ready)", "v(xdut.xcore.out1p)", "v(xdut.xcore.out1n)", "v(xdut.xcore.out2p)",
+                "v(xdut.xcore.out2n)", "v(xdut.xcore.trim3)", "v(xdut.xcore.trim2)",
+                "v(xdut.xcore.trim1)", "v(xdut.xcore.trim0)")
+
+
+def write_wake_case(path, int2_common, end=4e-6, ripple=0.05, drop=None, ready_from=WAKE_READY):
+    """int1 settled at 0.9 V and int2's common mode from a function of time.
+
+    The outputs carry a square ripple of one clock period, which the period
+    averages remove.
+    """
+    time = np.arange(0, end, WAKE_STEP)
+    square = ripple * np.where((time % PERIOD) < PERIOD / 2, 1.0, -1.0)
+    common = int2_common(time)
+    columns = {
+        "v(ready)": np.where(time > ready_from, 1.8, 0.0),
+        "v(xdut.xcore.out1p)": 0.9 + square + 0.1,
+        "v(xdut.xcore.out1n)": 0.9 + square - 0.1,
+        "v(xdut.xcore.out2p)": common + square + 0.2,
+        "v(xdut.xcore.out2n)": common + square - 0.2,
+        "v(xdut.xcore.trim3)": np.zeros(time.size),
+        "v(xdut.xcore.trim2)": np.full(time.size, 1.8),
+        "v(xdut.xcore.trim1)": np.zeros(time.size),
+        "v(xdut.xcore.trim0)": np.full(time.size, 1.8),
+    }
+    names = [name for name in WAKE_COLUMNS if name != drop]
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for k in range(time.size):
+            handle.write(f" {time[k]:.12e} " + " ".join(f"{columns[name][k]:.9e}" for name in names) + "\n")
+
+
+def step_at(instant, before, after):
+    return lambda time: np.where(time < instant, before, after)
+
+
+@pytest.mark.parametrize("before", [0.03, 1.5])
+def test_wake_post_int2_settle_known_answer(tmp_path, before):
+    write_wake_case(tmp_path / "wake.txt", step_at(1.5e-6, before, 0.9))
+    code, figures, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code == 0, error
+    # The period average ending at t comes within 20 mV once t - 1.5 us
+    # exceeds the period less its 20 mV share of the step.
+    share = 1 - 0.02 / abs(before - 0.9)
+    expected = 1.5e-6 + share * PERIOD - PD_FALL
+    assert figures["int2_settle_us"] == pytest.approx(expected * 1e6, abs=0.002)
+    assert figures["t_ready_us"] == pytest.approx((WAKE_READY - PD_FALL) * 1e6, abs=0.001)
+    assert figures["cm_error_int2_mv"] == pytest.approx(0, abs=0.5)
+    assert figures["trim_code"] == 5
+
+
+def test_wake_post_int2_settled_from_the_start(tmp_path):
+    write_wake_case(tmp_path / "wake.txt", lambda time: np.full(time.size, 0.9))
+    code, figures, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code == 0, error
+    assert figures["int2_settle_us"] == 0
+
+
+def test_wake_post_fails_when_int2_moves_after_ready(tmp_path):
+    write_wake_case(tmp_path / "wake.txt", step_at(2.75e-6, 0.03, 0.9))
+    code, figures, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code != 0
+    assert "int2" in error
+    assert figures["cm_error_int2_mv"] == pytest.approx(870, rel=0.01)
+
+
+def test_wake_post_fails_without_int2_output(tmp_path):
+    write_wake_case(tmp_path / "wake.txt", step_at(1.5e-6, 0.03, 0.9), drop="v(xdut.xcore.out2n)")
+    code, _, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code != 0
+    assert "out2n" in error
+
+
+def test_wake_post_fails_on_garbled_line(tmp_path):
+    write_wake_case(tmp_path / "wake.txt", step_at(1.5e-6, 0.03, 0.9))
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 3)
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    code, _, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code != 0
+    assert "unparsed" in error
+
+
+def test_wake_post_fails_when_ready_is_high_in_power_down(tmp_path):
+    write_wake_case(tmp_path / "wake.txt", step_at(1.5e-6, 0.03, 0.9), ready_from=90e-9)
+    code, _, error = run_post("wake_post.py", tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert code != 0
+    assert "ready is high" in error
