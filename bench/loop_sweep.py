@@ -19,10 +19,10 @@ THRESHOLDS = np.array([-2 / 3, 0.0, 2 / 3])
 LEVELS = np.array([-1.0, -1 / 3, 1 / 3, 1.0])
 
 # convert records 960 codes from 64 clocks after ready, which rises about
-# 2.65 us after pd falls at 0.1 us, with the tone starting at time zero.
+# 2.79 us after pd falls at 0.1 us, with the tone starting at time zero.
 RECORD = 960
 SETTLE = 64
-READY = 2.75e-6
+READY = 2.89e-6
 LONG = 32000
 
 

@@ -33,7 +33,7 @@ Cready ready 0 5f
 .options klu bypass=0 reltol=1e-4
 .control
 save v(code1) v(code0) v(ready) v(xdut.xcore.out1p) v(xdut.xcore.out1n) v(xdut.xcore.out2p) v(xdut.xcore.out2n)
-tran 0.5n 9.1u 0 2n
+tran 0.5n 9.25u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -11,10 +11,20 @@ Vdd    vdd    0    {vdd}
 Vcmi   cmi    0    {vcmi}
 Vcmo   vcmo   0    {vdd/2}
 Vrun   run    0    {vdd}
+Vpda   pda    0    0
 Vchop  chop   0    0
 Vtrim  trim   0    0
-Ibias1 ibias1 0    20u
-Ibias2 ibias2 0    20u
+
+* One bias block for each copy of int1, with int2's bias diode as its other
+* load. int1's margin falls as its bias rises, and an ideal source would
+* hold the bias at its typical value where the constant-gm block gives 0.7
+* of it (ss, -40 C). The block is a fixture here, so it is included by file
+* for the drawn block's own configuration.
+.include $ROOT/spice/tatchop_bias.spice
+Xbias1 pda ibias1 ibias21 vcmo1 vdd 0 tatchop_bias
+XMd21  ibias21 ibias21 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
+Xbias2 pda ibias2 ibias22 vcmo2 vdd 0 tatchop_bias
+XMd22  ibias22 ibias22 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * second integrator's virtual ground
 Evg2   vg2    0    vdd  0  0.5

@@ -31,13 +31,13 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cready ready 0 5f
 
-* Ready rises near 2.75 us at tt, so the run ends 50 converting periods later.
+* Ready rises near 2.89 us at tt, so the run ends 50 converting periods later.
 * A second transient in one deck is not possible, because the controller's
 * Icarus simulation can run once only.
 .options klu bypass=1
 .control
 save v(ready)
-tran 0.5n 4.4625u 0 2n
+tran 0.5n 4.5875u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

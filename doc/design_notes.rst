@@ -639,25 +639,105 @@ Status
    result. The headroom row stands in ``signoff/pending``. Low_rc_low_supply (ff, 1.62 V) gave 65.83
    dB and pd_current 1.64 uA on the same netlist.
 
-23. Second integrator held low through WAKE at ss (open)
-=========================================================
+23. Second integrator held low through WAKE at ss
+==================================================
 
 Symptom
    Run ``wake`` at ss on the extracted int1 gave a common-mode error of
-   750.87 mV at ready, all of it int2's (int1 13.1 mV). int2's outputs fall
-   to about 0.03 V at 0.3 us after pd falls and stay there until RUN, when
-   they recover. At tt and ff the error is 4.13 mV and 0.85 mV.
+   748.96 mV at ready, all of it int2's. int2's outputs fell to 0.03 V by
+   0.3 us after pd fell and stayed there until RUN. On the schematic they
+   came back only 2.32 us after pd fell.
 
 Cause
-   Not isolated. The same bench on the schematic (``--schematic``) shows
-   int2's outputs low from 0.3 us to about 1 us as well, but back at 0.78 V
-   and 0.84 V by 2.6 us (0.32 mV at ready). With the extracted int1, whose
-   outputs sit about 50 mV lower during WAKE, they do not come back. int2's
-   common-mode loop is suspected to have a second, slow or stuck state at
-   ss that its start-up does not leave.
+   ibias2 and int2's output sinks come up about 0.16 us after pd falls,
+   before vcmo, and pull the outputs low. With C2 shorted in WAKE each
+   virtual ground sits at about 0.45 of int1's output plus 0.55 of int2's.
+   A copy of bench ``wake`` at ss with int2's inner nodes and pair current
+   saved isolated the state. The table gives int2's virtual-ground common
+   mode, tail and output common mode, period-averaged at 0.3 us and 1 us
+   after pd fell and at ready, in volts.
 
-Status
-   Open, in ``signoff/pending``.
+   =======================  ===================  ===================  ===================
+   Run                      Virtual grounds      Tail                 Output
+   =======================  ===================  ===================  ===================
+   ss, extracted, before    0.178  0.368  0.432  0.000  0.000  0.001  0.024  0.043  0.061
+   ss, schematic, before    0.233  0.392  0.824  0.000  0.000  0.210  0.028  0.045  0.813
+   tt, extracted, before    0.278  0.874  0.885  0.001  0.307  0.316  0.031  0.889  0.899
+   tt, schematic, before    0.277  0.890  0.902  0.000  0.320  0.330  0.031  0.890  0.900
+   ss, extracted, after     0.647  0.775  0.802  0.072  0.175  0.189  0.603  0.793  0.813
+   ss, schematic, after     0.679  0.799  0.823  0.096  0.195  0.206  0.609  0.794  0.813
+   tt, extracted, after     0.693  0.875  0.884  0.157  0.309  0.312  0.605  0.889  0.899
+   tt, schematic, after     0.694  0.890  0.901  0.157  0.322  0.327  0.606  0.890  0.900
+   =======================  ===================  ===================  ===================
+
+   At ss on the extraction the pair carried 42 nA of its 40 uA at 1 us and
+   1.19 uA at ready, with its tail at 0 V. The common-mode loop can only
+   turn the loads off, so the pair did not recover before RUN. The
+   schematic left the state at about 2 us only because int1's common mode
+   sat higher during WAKE.
+
+Fix
+   While run is low, ibias2 flows through a second diode (nfet_01v8_lvt
+   1.5/0.15) above the mirror diode, and a follower (nfet_01v8_lvt 8/0.15)
+   on each virtual ground holds it near the pair's turn-on whatever the
+   outputs do. The floor comes up with ibias2, C2 stays shorted and Rz
+   stays in place, so OTA2 remains in closed loop and the planted fault
+   int2_feedback_sides.patch still applies (stab_int2 on the patched copy
+   gave -123.5 deg at tt). In RUN a switch shorts the diode and the
+   followers are off. Their junctions cost 0.6 deg to 0.8 deg of int2_pm
+   (45.92 deg at ff, -40 C, against 46.54 deg), and ibias2 is 17 % low
+   during WAKE at ss because the diode takes its headroom. int2's common
+   mode now settles within 20 mV 0.66 us to 1.10 us after pd falls at
+   every locked corner and at the four supply and temperature crossings
+   (record R4), and row ``int2_settle`` holds it at 2 us. A fixed-seed
+   mismatch sample of wake at ss (sample 2 of a scratch two-sample run)
+   gave int2 settled at 0.97 us and 0.50 mV from final at ready. Sample 1
+   of that run was void, because ready was already high while pd was
+   still high (the controller's start in d_cosim is suspected, not
+   isolated), and bench/wake_post.py now fails such a run.
+
+24. First integrator's common mode kicked at RUN at ss
+=======================================================
+
+Symptom
+   With int2 mended (note 23), run ``wake`` at ss on the extraction gave
+   an int1 common-mode error at ready of 16.6 mV to 28.9 mV, depending on
+   the netlist's small details, against 2.6 mV at tt and 1.1 mV at ff. In
+   RUN with the input at its common mode, int1's period-averaged common
+   mode also left its final value by -65 mV and +47 mV in some periods.
+
+Cause
+   A copy of bench ``wake`` at ss with the second stage's device currents
+   saved (scratch runs) showed two effects. In WAKE the reset shorts outp
+   to outn, so the OTA's differential loop is open and one output driver
+   carries 215 uA while the other carries 9 uA. When run rises, the
+   starved side takes a period to recover, and int1's common mode sits
+   12 mV high for the first period, which is the period before ready. In
+   the later excursions the driver of the rising output was cut off
+   (0.0 uA) while its PMOS source carried 110 uA. The constant-gm bias
+   gives int1 only about 0.69 of its typical current at ss, -40 C, so the
+   second stage slews whenever the loop takes its largest steps.
+
+Fix
+   ibias1 is raised from 20 uA to 30 uA (a third unit in tatchop_bias's
+   output mirror), so int1's second stage sources 165 uA at ss, -40 C,
+   its typical design value. In a 150-clock piece of convert at ss with
+   the tone (scratch runs), the drivers' lowest current rose from cut-off
+   to 2.3 uA at 25 uA and 57.6 uA at 30 uA, and int1's period-averaged
+   common mode stayed within -2.1 mV and +0.8 mV of its mean. The kick at
+   RUN does not depend on the bias (12 mV in the first period at 20 uA,
+   25 uA and 30 uA alike), so the controller raises ready four periods
+   after the first decision in place of with it (plan change P4). int1
+   draws about 0.37 mA more at tt.
+
+   int1's phase margin falls as its bias rises (ss, -40 C: 69.4 deg at
+   20 uA, 53.2 deg at 25 uA and 35.3 deg at 30 uA from an ideal source),
+   because its first stage's gm rises faster than the second pole. The
+   constant-gm block gives 0.69 of typical there, so bench ``stab_int1``
+   now takes ibias1 from a copy of tatchop_bias, as int1_psrr does, in
+   place of an ideal 20 uA source that held the typical value at every
+   corner. It then gave 62.1 deg at worst (ff, -40 C) on both the
+   reduced and signoff's own extraction.
 
 ==========
  Records
@@ -684,17 +764,17 @@ gives the long record of 32000 codes beside them.
 =================  ======  ======  =======  =======  =======  =======  =====
 Case               RC1     RC2     Delay    Long     960 med  960 min  Outer
 =================  ======  ======  =======  =======  =======  =======  =====
-tt                 1.003   1.007   0.237    64.7     64.4     60.3     0.32
-ss                 1.238   1.236   0.245    63.1     62.0     59.1     0.18
-ff, trimmed        1.004   1.013   0.243    64.6     64.5     60.0     0.33
-ff, untrimmed      0.785   0.777   0.243    54.3     52.5     47.3     0.71
-ff, one code low   0.982   0.991   0.243    64.3     62.7     59.1     0.35
-ss, low RC         1.004   1.013   0.245    64.8     63.5     60.2     0.34
-tt, high RC        1.238   1.236   0.237    61.6     61.9     57.0     0.18
-nominal            1.000   1.000   0.150    69.7     65.1     61.9     0.25
-nominal            1.000   1.000   0.200    68.1     65.5     62.9     0.29
-nominal            1.000   1.000   0.300    59.0     59.8     52.5     0.44
-high RC            1.238   1.236   0.300    64.1     62.7     59.3     0.23
+tt                 1.003   1.007   0.237    64.7     64.2     59.8     0.32
+ss                 1.238   1.236   0.245    63.1     63.0     56.8     0.18
+ff, trimmed        1.004   1.013   0.243    64.6     63.9     59.5     0.33
+ff, untrimmed      0.785   0.777   0.243    54.3     53.2     48.6     0.71
+ff, one code low   0.982   0.991   0.243    64.3     63.8     58.1     0.35
+ss, low RC         1.004   1.013   0.245    64.8     64.1     60.6     0.34
+tt, high RC        1.238   1.236   0.237    61.6     63.6     59.0     0.18
+nominal            1.000   1.000   0.150    69.7     66.6     63.5     0.25
+nominal            1.000   1.000   0.200    68.1     65.1     60.5     0.29
+nominal            1.000   1.000   0.300    59.0     60.5     54.5     0.44
+high RC            1.238   1.236   0.300    64.1     63.2     58.8     0.23
 =================  ======  ======  =======  =======  =======  =======  =====
 
 Delays are in clock periods, SNDR in dB at -6 dBFS, 100 kHz, 10 kHz to
@@ -702,12 +782,13 @@ Delays are in clock periods, SNDR in dB at -6 dBFS, 100 kHz, 10 kHz to
 measured this way is 0.24 Ts at every locked corner, so the trimmed loop
 holds 63.1 dB to 64.7 dB over a long record, and the untrimmed fast corner
 would give 54.3 dB. The 960-code columns were made again once sndr_db
-removed the window-weighted mean (note 22). At the three locked pairings
-the worst 960-code window of the ideal loop is now 59.1 dB to 60.3 dB and
-the median 62.0 dB to 64.5 dB, against 51.5 dB to 55.8 dB and 60.0 dB to
-63.1 dB with the plain mean removed. A circuit as good as the ideal loop
-therefore keeps about 5 dB above the convert rows' 54 dB. The long records
-did not move.
+removed the window-weighted mean (note 22), and again once ready rose
+four periods later (note 24), which moves the record's start against the
+tone. At the three locked pairings the worst 960-code window of the ideal
+loop is now 56.8 dB to 59.8 dB and the median 63.0 dB to 64.2 dB, against
+51.5 dB to 55.8 dB and 60.0 dB to 63.1 dB with the plain mean removed and
+the earlier ready. A circuit as good as the ideal loop therefore keeps at
+least 2.8 dB above the convert rows' 54 dB. The long records did not move.
 
 R2. Paths of the first integrator under mismatch
 =================================================
@@ -817,7 +898,8 @@ reports how many codes agree and the largest difference of either output
 node of each integrator from the first code up to the clock edge that
 decided the first differing code. The recorded runs (schematic, tt) ended
 at 9.0 us, three clocks short of 200 codes, so they were compared over 197
-codes; the decks now run to 9.1 us.
+codes. The decks now run to 9.25 us, because ready rises four periods
+later than it did (note 24).
 
 ========================================  ============  ========  ========
 Settings against reltol = 1e-4            Equal codes   int1      int2

@@ -286,8 +286,9 @@ that held and the run that covers it.
 5. Changes to the plan
 ======================
 
-The plan was changed once after the crossed corners and twice when the
-first integrator was drawn. The table gives the case that forced each
+The plan was changed once after the crossed corners, twice when the first
+integrator was drawn and once when its extraction was brought back into
+the modulator. The table gives the case that forced each
 change and the run that covers it.
 
 .. list-table::
@@ -323,3 +324,174 @@ change and the run that covers it.
        fingers merged (``extracted`` key), and the drawn block's own
        configuration keeps signoff's extraction.
      - design notes, note 20
+   * - P4
+     - At ss, -40 C the constant-gm bias gives int1 0.69 of its typical
+       current, so its second stage sourced 110 µA and its drivers cut off
+       on the loop's largest steps, and the reset released at RUN kicked
+       int1's common mode by 12 mV in the period before ready. wake_cm
+       read 16.6 mV to 28.9 mV at ss on the extraction.
+     - blocks wake_cm
+     - ibias1 is 30 µA in place of 20 µA, and ready rises four periods
+       after the first decision (wake-up about 2.79 µs). stab_int1 takes
+       its bias from tatchop_bias, because an ideal source at the new
+       typical value left 35 deg of margin at ss, -40 C.
+     - wake, stab_int1 at every corner, convert rows (design note 24)
+
+6. Review of the drawn first integrator
+=======================================
+
+The drawn first integrator was read with its extraction, layout script and
+benches, and short runs were made on a copy of the design. The first table
+gives each finding with its fix and the run that covers it. Figures in the
+"Covered by" column are from the project's own runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - sndr_db removed the plain mean before the Hann window, so the end
+       terms of the out-of-band noise leaked through the window's DC lobe
+       into bin 1 (33.3 kHz), which the band counts. 960-code windows of
+       the ideal loop at tt spread from 51.5 dB to 70.8 dB against 64.7 dB
+       for a long record.
+     - blocks convert and headroom
+     - sndr_db removes the window-weighted mean. Record, band, tone lobe,
+       settling and the 54 dB limit are unchanged.
+     - test ``test_sndr_ignores_out_of_band_end_terms`` (plain mean 7 dB
+       low, new estimate within 1 dB), ``make loop-sweep`` (record R1),
+       convert rows (design note 22)
+   * - D2
+     - ibias2 and int2's output sinks come up before vcmo, and with C2
+       shorted in WAKE the virtual grounds follow the low outputs through
+       Rz to 0.18 V to 0.43 V at ss, so the pair carries nanoamperes until
+       RUN and int2 is 749 mV off at ready.
+     - blocks wake_cm
+     - A diode stacked on int2's mirror diode while run is low drives a
+       follower on each virtual ground, which holds it near the pair's
+       turn-on. OTA2 stays in closed loop, and the floor comes up with
+       ibias2.
+     - wake at every corner (rows ``wake_cm`` and ``int2_settle``), wake
+       at the supply and temperature crossings of ``make crossed``,
+       stab_int2 (design note 23)
+   * - D3
+     - flow/merge_fingers.py wrote m alone, and the kit scales mismatch by
+       1/sqrt(l·w·mult), so a merged device drew a single finger's spread.
+     - corrupts every mismatch figure of int1
+     - mult is written beside m.
+     - spread check of 40 fixed-seed samples (0.570 % for twelve fingers,
+       0.585 % merged with mult, 2.48 % with m alone), tests of
+       merge_fingers, int1_psrr (design note 20)
+   * - D4
+     - With the paths in A B C C B A order, path A's tracks run the whole
+       row. Its gate nets carry 40.8 fF against 29.3 fF on path C, its
+       tail 132 fF against 111 fF, and A couples to B by 5.7 fF to 16.3 fF.
+     - costs margin
+     - None yet. The fold it gives is small today (design note 22), and
+       it grows with any change to the chopping. The table below keeps the
+       per-path figures for the next layout pass.
+     - Open. Extraction of ``make extract``, table below
+   * - D5
+     - Bank bit 3 sits in two columns of the same parity, b0p and b0n are
+       70 µm apart, the array has no north and south dummy rows, and R1p
+       alone has a 19 µm link with two extra vias (about 11 Ω, 0.25 %).
+     - minor
+     - None yet. Opposite-parity bank columns, dummy rows and the same
+       link on both halves of R1 go with the next layout pass.
+     - Open. rc_cal and convert carry the cost
+   * - D6
+     - Magic exits 0 after a Tcl error and leaves the old GDS, which the
+       gds rule's size test then passed.
+     - hides a broken layout
+     - The rule deletes its target first and fails on any error in
+       magic.log.
+     - ``make gds``
+   * - D7
+     - The extraction puts 410 fF beside C1's MIM devices between each
+       output and the other side's virtual ground, 4.9 % of C1.
+     - costs calibration accuracy
+     - 369 fF of it is the extraction counting each unit's metal4 over
+       metal3 a second time, so the units stay as drawn. The real 0.49 %
+       is a fifth of a bank step.
+     - ``make mim-check`` (design note 21), tool row in
+       ``signoff/pending``
+   * - D8
+     - The clean-clone CI took 100.3 minutes with the extraction, before the
+       model, agreement and flow are added.
+     - blocks landing of the next work
+     - Couplings under 1 fF move to vss at both nets in the reduction step,
+       headroom shares the locked convert run at ss, and the two
+       configurations run side by side.
+     - int1_noise, stab_int1 and a 200-clock piece of convert compared
+       before and after (design note 20), CI time in record R7
+
+The check of the fixes gave four more findings, each now carried by the
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - signoff starts runs in row order, the locked file's first, so model
+       runs and short benches ahead of the whole-circuit rows delay them.
+     - blocks landing
+     - The lock lists its whole-circuit rows first, the ss corner takes
+       vcmi = 0.55 V so that headroom shares the locked convert run, and
+       low_rc_low_supply is the first project row.
+     - CI schedule in record R7
+   * - F2
+     - Giving the replica C1's extra 4.9 % would read 1.267 × 1.049 =
+       1.329 on rc_cal_high_hot against 1.30.
+     - blocks a row
+     - Not needed. The 4.9 % is mostly the extraction's double count (D7),
+       and neither C1 nor the replica changes.
+     - rc_cal rows, ``make mim-check``
+   * - F3
+     - vcmo rises from 0 V with a time constant of about 0.2 µs, so a reset
+       of int2's virtual grounds to vcmo would turn its pair on only about
+       0.44 µs after pd falls at ss.
+     - blocks a row
+     - The floor of D2 is taken from int2's own bias diode, which is up
+       with ibias2, and row ``int2_settle`` holds int2's common mode
+       against the 2 µs budget of the bias and common-mode loops.
+     - wake, row ``int2_settle`` (0.66 µs to 1.10 µs)
+   * - F4
+     - Opening int2's feedback path in WAKE would leave OTA2 open-loop, so
+       2.5 mV of pair offset would rail its outputs, and the planted fault
+       int2_feedback_sides.patch edits the same lines.
+     - costs margin, breaks a planted fault
+     - C2 stays shorted and Rz stays in place through WAKE, so OTA2 keeps
+       its feedback.
+     - fault ``int2_feedback_sides.patch`` (int2_pm), a fixed-seed
+       mismatch sample of wake at ss
+
+The per-path net capacitances of D4 are given in the next table, in fF,
+summed over every capacitor on the net in the extraction of ``make
+extract`` (the merged netlist gives the same totals). The largest couplings
+between paths are 16.3 fF between the tails of A and B, 9.1 fF between the
+tails of B and C, 6.4 fF from A's negative drain to B's positive drain and
+5.7 fF from A's negative gate to B's positive gate.
+
+=================  =======  =======  =======
+Net                Path A   Path B   Path C
+=================  =======  =======  =======
+Gate, positive     40.81    34.90    29.33
+Gate, negative     40.40    31.47    26.31
+Tail               132.27   120.04   111.22
+Drain, positive    46.71    43.05    39.95
+Drain, negative    46.38    40.27    39.77
+=================  =======  =======  =======
+
+The shared nets are uneven as well: sump carries 79.99 fF against 67.74 fF
+on sumn, and ainp 37.75 fF against 31.97 fF on ainn.

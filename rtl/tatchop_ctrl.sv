@@ -5,8 +5,9 @@
 `timescale 1ns / 1ps
 
 module tatchop_ctrl #(
-    parameter int WAKE_CYCLES = 80,
-    parameter int CAL_START   = 40
+    parameter int WAKE_CYCLES   = 80,
+    parameter int CAL_START     = 40,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic       clkd,
     input  logic       pd,
@@ -32,13 +33,15 @@ module tatchop_ctrl #(
         RUN   = 2'b10
     } state_t;
 
-    localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
-    localparam int SLOT       = 8;
+    localparam int COUNT_BITS  = $clog2(WAKE_CYCLES);
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int SLOT        = 8;
 
     state_t                state;
     logic                  pd_meta;
     logic [COUNT_BITS-1:0] wake_count;
     logic [1:0]            phase;
+    logic [SETTLE_BITS-1:0] settle;
 
     // Every register runs on the falling edge of clk, half a period away from
     // the DAC update, and pd sets or clears all of them at once.
@@ -144,15 +147,20 @@ module tatchop_ctrl #(
     end
 
     // output code
-    // The first decision is retimed one rising edge after run, so ready
-    // follows run by one period.
+    // The first decision is retimed one rising edge after run. ready waits
+    // SETTLE_CYCLES periods more, because the first codes carry the kick of
+    // the integrators' released resets.
     always_ff @(negedge clkd or posedge pd) begin
         if (pd) begin
-            code  <= 2'b00;
-            ready <= 1'b0;
+            code   <= 2'b00;
+            ready  <= 1'b0;
+            settle <= '0;
         end else if (run) begin
-            code  <= 2'(d[0]) + 2'(d[1]) + 2'(d[2]);
-            ready <= 1'b1;
+            code <= 2'(d[0]) + 2'(d[1]) + 2'(d[2]);
+            if (settle == SETTLE_BITS'(SETTLE_CYCLES))
+                ready <= 1'b1;
+            else
+                settle <= settle + 1'b1;
         end
     end
 

@@ -45,9 +45,13 @@ xrs     vs    vss   vss  sky130_fd_pr__res_high_po_1p41  l=35.7
 * Output mirrors
 * ----------------------------------------------------------------------------
 
-* ibias1 sinks 20 uA, two units
+* ibias1 sinks 30 uA, three units
+* The constant-gm current falls to about 0.69 of typical at ss, -40 C. At
+* 20 uA int1's second stage then sourced 110 uA and its drivers cut off on
+* the loop's largest steps, so int1 takes 1.5 times the typical unit.
 xo1a    ibias1  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10   l=1  ad=2.9   as=2.9   pd=21.16 ps=21.16
 xo1b    ibias1  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10   l=1  ad=2.9   as=2.9   pd=21.16 ps=21.16
+xo1c    ibias1  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10   l=1  ad=2.9   as=2.9   pd=21.16 ps=21.16
 
 * ibias2 sources 20 uA, two units
 xo2a    ibias2  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4  l=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
