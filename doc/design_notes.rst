@@ -610,34 +610,53 @@ Status
    amount off every pair of MIM plate nets of the drawn int1 and fails if
    the real share of any pair reaches 1 %.
 
-22. SNDR fell with the extracted first integrator (open)
-========================================================
+22. SNDR fell with the extracted first integrator
+=================================================
 
 Symptom
    Run ``convert`` on the extraction with fingers merged (note 20) gave
    56.46 dB at tt, 58.06 dB at ss and 55.81 dB at ff against 65.33, 62.08
    and 57.20 dB on the schematic, and the headroom row (ss, vcmi = 0.55 V)
-   53.98 dB against 58.91 dB, 0.02 dB under its limit. The signal stays at
-   -6.1 dBFS. At tt the in-band residue away from the tone rose from -70.5
-   dBFS to -61.8 dBFS (CI of b3b5c13 against this run), most of it in the
-   band's lowest bin at 33 kHz (-80.8 to -63.2 dBFS).
+   53.98 dB against 58.91 dB. Most of the in-band residue at tt sat in the
+   band's lowest bin, 33 kHz.
 
 Cause
-   Not isolated. The extraction gives the three paths unequal parasitics:
-   path A's gate nets carry 40.8 fF against 29.3 fF on path C, its tail node
-   132 fF against 111 fF, and path A's nets couple to path B's by 5.7 fF to
-   6.4 fF. Chopping each path at fs/4 or fs/8 is equivalent to chopping at
-   fs/2 only while the paths are equal, so an imbalance is suspected to fold
-   quantization noise into the band. C1's 4.9 % excess (note 21) and the
-   OTA's lower bandwidth (record R8) are the other suspects.
+   Two causes, each shown by a run.
 
-Status
-   Open. Two scratch convert runs at tt were started to tell the suspects
-   apart, one without the capacitors on the paths' own nets and one without
-   the outp-to-vgn and outn-to-vgp capacitors of note 21. They ran at low
-   priority beside CI and stopped at the bench's 100-minute limit with no
-   result. The headroom row stands in ``signoff/pending``. Low_rc_low_supply (ff, 1.62 V) gave 65.83
-   dB and pd_current 1.64 uA on the same netlist.
+   The estimate. sndr_db removed the plain mean of the record and then
+   applied the Hann window. The plain mean does not cancel the end terms
+   of the large out-of-band noise, and the window's DC lobe carries that
+   residue into bin 1, which the band counts. The codes of the clean-clone
+   CI of commit 7a002d4 (record R7) give, with the plain mean and with the
+   window-weighted mean removed:
+
+   =====================  ============  ================  ================
+   Run                    Plain mean    Weighted mean     Bin 1, plain /
+                                                          weighted
+   =====================  ============  ================  ================
+   convert, tt            57.17 dB      65.46 dB          -58.8 / -91.4 dBc
+   convert, ss            57.10 dB      64.72 dB          -58.9 / -98.5 dBc
+   convert, ff            56.98 dB      66.85 dB          -58.4 / -92.5 dBc
+   convert, ff, 1.62 V    64.89 dB      64.89 dB          -89.6 / -90.8 dBc
+   =====================  ============  ================  ================
+
+   The window-weighted mean is now removed (test
+   ``test_sndr_ignores_out_of_band_end_terms``, a known answer on which the
+   plain mean reads 7 dB low). The record, band, tone lobe and the 54 dB
+   limit are unchanged.
+
+   The first integrator at ss. A scratch run of convert at ss (vcmi =
+   0.55 V) on the extraction before note 24 gave 54.08 dB with the
+   window-weighted mean and 53.98 dB with the plain mean, with bin 1 at
+   -71.7 dBc and every other in-band bin between -61 dBc and -69 dBc, so
+   the estimate was not the loss there. int1's second stage slewed at ss
+   on the loop's largest steps (note 24), and with its bias raised the CI
+   gives 64.72 dB there.
+
+Fix
+   Both are mended. The fold of the first integrator alone, which the
+   paths' unequal wiring (design review, D4) could raise, is not what
+   limits the SNDR today.
 
 23. Second integrator held low through WAKE at ss
 ==================================================
@@ -738,6 +757,15 @@ Fix
    place of an ideal 20 uA source that held the typical value at every
    corner. It then gave 62.1 deg at worst (ff, -40 C) on both the
    reduced and signoff's own extraction.
+
+   The higher bias raised int1_noise at tt from 23.51 to 27.77 nV/rtHz
+   (runs ``int1_noise`` at tt with a copy of tatchop_bias at 20 uA and with
+   the new one). The chopped paths' share fell from 12.97 to 11.31
+   nV/rtHz, so the rise is in sources after the paths. The second stage's
+   flicker noise, referred through a first stage whose loads carry more
+   current and so give less gain, is suspected, not isolated. In the CI of
+   commit 7a002d4 wake_cm was 0.38 mV to 0.70 mV at the three corners,
+   convert gave 64.72 dB at ss, and active power rose to 3.01 mW at tt.
 
 ==========
  Records
@@ -864,6 +892,8 @@ retime_delay       3.62 to 4.65 ns   2.87 to 3.75 ns   3.12 to 5.36 ns
 clock_runts        0                 0                 0
 rc_cal code        0 and 0           15 and 13         15, 15, 0, 0
 rc_cal RC range    1.188 to 1.267    0.990 to 1.021    0.983 to 1.283
+wake_cm            0.56 mV           3.30 mV           not run
+int2_settle        1.08 us           0.66 us           not run
 =================  ================  ================  ======================
 
 Three items failed on the first pass. At ss, 1.98 V, 85 C a slow die keeps
@@ -886,7 +916,11 @@ unchanged. Low RC with ss or tt transistors needs code 15, so the bank
 ends at 0.983 of nominal at ss and -40 C. int1_psrr was
 also run at every crossing but without mismatch its differential PSRR is
 not defined by anything but the numerical floor (above 240 dB), so it is
-left out of the table.
+left out of the table. The wake lines come from runs of ``wake`` on the
+extraction at the supply and temperature crossings with the code of
+commit 7a002d4 (int2's floor of note 23, the bias and ready of note 24),
+which ``make crossed`` now includes. They are the only lines made after
+those changes, and ready rose 2.79 us after pd fell in each.
 
 R5. Accuracy of the long transients
 ====================================
@@ -943,6 +977,14 @@ a machine loaded with ten simulations took 607 s, so CPU seconds are
 compared only between runs made under like load, and iterations are the
 figure that does not move.
 
+With the first integrator drawn, ``time50`` at tt was run on three
+netlists side by side, before the bias change of note 24: the extraction
+with fingers merged alone took 360.0 s and 143977 iterations (2.52 s a
+clock), the reduced extraction of note 20 took 347.1 s and 144173
+iterations (2.43 s a clock) and the schematic 315.6 s and 142533
+iterations (2.21 s a clock). A second set under heavier load gave the same
+order (3.82, 3.54 and 3.26 s a clock).
+
 R7. CI time
 ============
 
@@ -973,6 +1015,38 @@ pd_current 2.5, so the five convert runs hold about 283 of the 367
 CPU-minutes that the whole run took. A clean-clone run of the next commit,
 0817d20, which changes documents and plots only, exited 0 in 3203 s (53
 minutes) with the same verdict and the same figure in every row.
+
+The clean-clone run of commit 7a002d4 (the reduced extraction, int2's
+floor, the bias and ready of note 24), with an empty HOME, exited 0 in
+5364 s (89.4 minutes), over the 80 minutes that the next work needs: 160
+tests passed, tatchop lock PASS, spec OPEN with 26 of 38 items passed,
+faults PASS (2 of 2), last line SIGNOFF OPEN, and tatchop_int1 SIGNOFF
+PASS. The two configurations started together at 06:46:40, and the drawn
+block's own run ended at 06:48:14. Runs of ``wake`` at the four supply and
+temperature crossings (record R4) used four idle cores beside it from
+07:23 to 07:40, while only the four convert runs were left. The long runs
+started and ended as follows.
+
+==========================  ==========  ==========  ==========
+Run                         Started     Ended       Minutes
+==========================  ==========  ==========  ==========
+convert, tt                 06:46:50    08:11:05    84
+convert, ss (and headroom)  06:46:50    08:13:01    86
+convert, ff                 06:46:50    08:15:00    88
+low_rc_low_supply           06:50:16    08:14:55    84
+wake, tt ss ff              06:46:50    06:55:57    8 to 9
+pd_current                  06:46:50    06:50:19    3.5
+==========================  ==========  ==========  ==========
+
+low_rc_low_supply started 3.4 minutes after the locked runs, once every
+locked run had started. The benches took 446 core-minutes in all: convert
+343, rc_cal 32 (32 runs), wake 27, quant_offset 20 (48 runs), quant 15,
+pd_current 3.5 and the rest under 3. The convert runs took 84 to 88
+minutes against 54 to 58 minutes on the schematic (commit b3b5c13), while
+``time50`` showed the reduced extraction only a tenth slower than the
+schematic. Converting clocks therefore cost the extraction more than the
+wake count that ``time50`` mostly holds, or the raised bias of note 24
+costs time steps (suspected, not isolated). The 80 minutes are not met.
 
 R8. Drawn first integrator
 ===========================
@@ -1038,3 +1112,10 @@ moving the extraction's couplings under 1 fF to ground at both nets, which
 keeps every net's total, took 65.8 s against 86.9 s, as fast as the
 schematic (67.4 s). That change is not made yet.
 
+After the corrections of notes 20 and 24, the CI of commit 7a002d4 gave
+int1_psrr 78.83 dB at worst (ss, sample 4) over 48 values from 8 samples
+a corner at two trim codes, on the reduced extraction whose merged devices
+now draw their fingers' spread, against 78.7 dB with m alone. int1_pm was
+62.13 deg at worst (ff, -40 C) and int1_cmfb_pm 74.4 deg (ff, 85 C) with
+the bias taken from tatchop_bias, on both the macro's reduced extraction
+and the drawn block's own.

@@ -199,14 +199,17 @@ gives each finding with the fix and the run that now covers it.
        diode as its other load.
      - int1_psrr, 8 samples at every corner
    * - V7
-     - A 960-code record of a deterministic loop is set by its quantization
-       tones. Windows of an ideal loop spread from 56 dB to 69 dB, so one
-       convert figure says little about the circuit.
+     - 960-code windows of the ideal loop spread from 51.5 dB to 70.8 dB
+       against 64.7 dB for a long record, so one convert figure seemed to
+       say little about the circuit. Most of that spread was the SNDR
+       estimate's own leakage into bin 1 (D1 below), not the loop.
      - reading of results
-     - The convert rows keep their record. ``make loop-sweep`` prints the
-       ideal loop's long record beside the median and worst 960-code window
-       over start states at each pairing of RC and measured delay.
-     - ``make loop-sweep``, recorded in the design notes
+     - The convert rows keep their record, and sndr_db removes the
+       window-weighted mean. ``make loop-sweep`` prints the ideal loop's
+       long record beside the median and worst 960-code window over start
+       states at each pairing of RC and measured delay, and the worst
+       window at the locked pairings is now 56.8 dB to 59.8 dB.
+     - ``make loop-sweep``, record R1 of the design notes
 
 4. Review of the calibration change
 ===================================
@@ -428,7 +431,9 @@ gives each finding with its fix and the run that covers it. Figures in the
        headroom shares the locked convert run at ss, and the two
        configurations run side by side.
      - int1_noise, stab_int1 and a 200-clock piece of convert compared
-       before and after (design note 20), CI time in record R7
+       before and after (design note 20), CI time in record R7. Not met:
+       the reduction saved 4 % to 7 % of CPU, and the clean-clone CI took
+       89.4 minutes against 80
 
 The check of the fixes gave four more findings, each now carried by the
 work.

@@ -21,7 +21,8 @@ def spectrum(codes_file, output, label):
     levels = code_levels(np.loadtxt(codes_file))
     length = levels.size
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
-    power = np.abs(np.fft.rfft((levels - levels.mean()) * window)) ** 2
+    weighted_mean = np.dot(levels, window) / window.sum()
+    power = np.abs(np.fft.rfft((levels - weighted_mean) * window)) ** 2
     # a full-scale sine (amplitude 1) reads 0 dBFS
     power /= (window.sum() / 2) ** 2
     frequency = np.arange(power.size) * RATE / length
@@ -62,10 +63,10 @@ def main():
     chopped = read_figures(os.path.join(options.noise_run, "post.log"))["vn_20k_nv"]
     spectrum(os.path.join(options.convert_run, "codes.txt"),
              os.path.join(options.out, "convert_spectrum_tt.png"),
-             "Output spectrum, -6 dBFS 100 kHz, tt, schematic (bench convert)")
+             "Output spectrum, -6 dBFS 100 kHz, tt, extracted int1 (bench convert)")
     noise(os.path.join(options.noise_run, "int1_noise_code0.raw"),
           os.path.join(options.out, "int1_noise_tt.png"),
-          "First-integrator input noise, tt, trim code 0, schematic (bench int1_noise)", chopped)
+          "First-integrator input noise, tt, trim code 0, extracted (bench int1_noise)", chopped)
 
 
 if __name__ == "__main__":

@@ -29,39 +29,40 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel fingers merged. The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 9f7f1cd, whose code this commit keeps. The worst value over the row's corners and samples is given, with where it fell. Rows not met, or not yet built, stand in `signoff/pending`.
+The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 7a002d4 with an empty HOME. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz (extracted int1) | ≥ 54 dB | 56.46 dB | convert, tt |
-| convert, every corner (extracted int1) | ≥ 54 dB | 55.81 dB at ff (56.46 tt, 58.06 ss) | convert, tt ss ff |
-| power, active (extracted int1) | ≤ 6 mW | 2.37 mW | convert, tt |
-| wake, pd falling to ready (extracted int1) | ≤ 5 µs | 2.67 µs (every corner) | wake, tt ss ff |
-| wake_cm, common mode at ready (extracted int1) | ≤ 20 mV | 750.9 mV at ss, not met (4.1 tt, 0.85 ff) | wake, tt ss ff |
-| pd_current, ff, 85 °C (extracted int1) | ≤ 5 µA | 1.64 µA | pd_current, ff |
-| int1_noise at 20 kHz, chopping on, estimate from .noise (extracted) | ≤ 30 nV/√Hz | 23.9 at ff | int1_noise, trim codes 0 and 15 |
-| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias (extracted) | ≥ 46 dB | 78.7 dB | int1_psrr, trim codes 0 and 15 |
-| int1_pm, int1_cmfb_pm (extracted) | ≥ 45° | 65.6°, 63.7° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
-| int2_pm, int2_cmfb_pm | ≥ 45° | 46.5° (ff, −40 °C), 65.6° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
-| bias_start | ≤ 1 µs | 0.123 µs at ss | bias_start |
+| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz (extracted) | ≥ 54 dB | 65.46 dB | convert, tt |
+| convert, every corner (extracted) | ≥ 54 dB | 64.72 dB at ss (65.46 tt, 66.85 ff) | convert, tt ss ff |
+| power, active (extracted) | ≤ 6 mW | 3.01 mW | convert, tt |
+| wake, pd falling to ready (extracted) | ≤ 5 µs | 2.794 µs at ss | wake, tt ss ff |
+| wake_cm, common mode at ready (extracted) | ≤ 20 mV | 0.70 mV at ff (0.38 tt, 0.58 ss) | wake, tt ss ff |
+| pd_current, ff, 85 °C (extracted) | ≤ 5 µA | 1.65 µA | pd_current, ff |
+| int1_noise at 20 kHz, chopping on, estimate from .noise (extracted) | ≤ 30 nV/√Hz | 27.77 at tt (20.35 ss, 26.38 ff) | int1_noise, trim codes 0 and 15 |
+| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias (extracted) | ≥ 46 dB | 78.83 dB at ss | int1_psrr, trim codes 0 and 15 |
+| int1_pm, int1_cmfb_pm (extracted) | ≥ 45° | 62.1° (ff, −40 °C), 74.4° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
+| int2_pm, int2_cmfb_pm (schematic) | ≥ 45° | 45.9° (ff, −40 °C), 65.5° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
+| bias_start (schematic) | ≤ 1 µs | 0.117 µs at ss | bias_start |
 | ctrl_reset, unknown outputs | 0 | 0 | ctrl_reset (RTL in Icarus) |
-| headroom, vcmi = 0.55 V (project row, extracted int1) | ≥ 54 dB | 53.98 dB, not met | convert, ss |
-| low_rc_low_supply, vdd = 1.62 V (project row, extracted int1) | ≥ 54 dB | 65.83 dB | convert, ff |
-| quant_threshold (project row) | ≤ 5 % | 1.89 % at tt | quant |
-| quant_decision, 2 mV at the comparator (project row) | ≤ 3 ns | 1.54 ns at ss | quant |
-| rc_cal_low, rc_cal_high, rc_cal_trim (project rows) | ≥ 0.97, ≤ 1.30, ≤ 1.06 | 1.012 (ff), 1.192 (ss), 1.025 (ff) | rc_cal, 8 samples a corner |
-| rc_cal_high_hot, ss at 85 °C, 1.98 V (project row) | ≤ 1.30 | 1.267 | rc_cal, 8 samples |
-| quant_offset0 to 2, 3σ at the comparator (project rows) | ≤ 15 mV | 33.8, 26.8 and 27.5 mV, not met | quant_offset, 16 samples a corner |
-| dac_unit_match, 1σ (project row) | ≤ 0.053 % | 0.056 %, not met | dac_match, 16 samples at tt |
-| dac_ron (project row) | ≤ 0.3 % | 0.221 % at ss | dac_match |
-| retime_delay, clk to clkr (project row) | 2.5 ns to 4.7 ns | 3.69 ns to 4.15 ns | clkbuf |
-| clock_runts (project row) | 0 | 0 | clkbuf |
+| low_rc_low_supply, ff, vdd = 1.62 V (project row, extracted) | ≥ 54 dB | 64.89 dB | convert, ff |
+| headroom, ss, vcmi = 0.55 V (project row, extracted) | ≥ 54 dB | 64.72 dB | convert, ss (the locked run) |
+| int2_settle, int2's common mode within 20 mV (project row, extracted) | ≤ 2 µs | 0.973 µs at ss | wake, tt ss ff |
+| quant_threshold (project row, schematic) | ≤ 5 % | 1.89 % at tt | quant |
+| quant_decision, 2 mV at the comparator (project row, schematic) | ≤ 3 ns | 1.54 ns at ss | quant |
+| rc_cal_low, rc_cal_high, rc_cal_trim (project rows, schematic) | ≥ 0.97, ≤ 1.30, ≤ 1.06 | 1.012 (ff), 1.192 (ss), 1.025 (ff) | rc_cal, 8 samples a corner |
+| rc_cal_high_hot, ss at 85 °C, 1.98 V (project row, schematic) | ≤ 1.30 | 1.267 | rc_cal, 8 samples |
+| quant_offset0 to 2, 3σ at the comparator (project rows, schematic) | ≤ 15 mV | 33.8, 26.8 and 27.5 mV, not met | quant_offset, 16 samples a corner |
+| dac_unit_match, 1σ (project row, schematic) | ≤ 0.053 % | 0.056 %, not met | dac_match, 16 samples at tt |
+| dac_ron (project row, schematic) | ≤ 0.3 % | 0.221 % at ss | dac_match |
+| retime_delay, clk to clkr (project row, schematic) | 2.5 ns to 4.7 ns | 3.69 ns to 4.15 ns | clkbuf |
+| clock_runts (project row, schematic) | 0 | 0 | clkbuf |
 
-The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 65.6° at worst (ff, 85 °C) on signoff's own extraction and catches its layout fault: SIGNOFF PASS.
+That run exited 0 in 5364 s (89.4 minutes) with 160 tests passed. The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
 
-With the extracted first integrator the SNDR fell at every corner (65.33 to 56.46 dB at tt on the schematic and the extraction), so headroom misses by 0.02 dB, and at ss the second integrator's outputs stay near ground through WAKE. Neither cause is isolated yet (design notes 22 and 23). C1 and C2 at code 0 sit 1.5 bank units under nominal. The calibration settles on code 2 at tt, 0 at ss and 13 at ff. Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows and the CPU profile are recorded in `doc/design_notes.rst`, all on the schematic.
+int1 takes a bias of 30 µA and ready rises four periods after the first decision, so that int1's second stage does not slew at ss and the reset's kick has passed when ready rises (design note 24). int2's virtual grounds are held above its pair's turn-on through WAKE (design note 23). The SNDR estimate removes the window-weighted mean before the Hann window, which took the convert figures from about 57 dB to 65 dB on the same codes (design note 22). The calibration settles on code 2 at tt, 0 at ss and 13 at ff. The extraction counts each MIM unit's metal4 over metal3 a second time, so C1 and its bank simulate about 4.4 % above their drawn value. That is a fault of the extraction, listed in `signoff/pending` with `make mim-check` as the check that stands in (design note 21). Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows, the CPU profile and the CI schedule are recorded in `doc/design_notes.rst`.
 
-The spectrum and noise plots (`doc/plots`) come from the CI of commit b3b5c13 on the schematic, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs with the layout picture.
+The spectrum and noise plots (`doc/plots`) come from the same CI run, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs with the layout picture.
 
 ![Output spectrum at tt](doc/plots/convert_spectrum_tt.png)
 
@@ -71,11 +72,11 @@ The model rows (sndr, noise_rise, the stretch rows and agreement) and the contro
 
 ## Commands
 
-`make sim` builds the controller and runs the convert bench at the typical corner, printing its figures. The project rows `headroom` and `low_rc_low_supply` add two more runs of the same bench at tt, with vcmi = 0.55 V and with vdd = 1.62 V.
+`make sim` builds the controller and runs the convert bench at the typical corner, printing its figures. The project row `low_rc_low_supply` adds a second run of the same bench with vdd = 1.62 V.
 
-`make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its extraction), runs the unit tests of the measurement code and runs `signoff run` on every configuration in `signoff/`: `tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone. It is the command that CI runs.
+`make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its reduced extraction), runs the unit tests of the measurement and flow code, runs `make mim-check` and runs `signoff run` on every configuration in `signoff/` side by side: `tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone. Each run's log is printed once both have ended. It is the command that CI runs, and `make test` runs the unit tests alone.
 
-Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run, `make paths` runs each chopped path of int1 on its own (on the schematic, whose inner subcircuits the bench holds) and `make plots` remakes the datasheet plots and the layout picture.
+Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners and wake at the supply and temperature crossings, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run, `make paths` runs each chopped path of int1 on its own (on the schematic, whose inner subcircuits the bench holds) and `make plots` remakes the datasheet plots and the layout picture.
 
 ## Tools
 
