@@ -351,6 +351,19 @@ def code_levels(codes):
     return (2 * values - 3) / 3
 
 
+def hann_power(signal):
+    """Power of each bin up to half the rate, Hann window, in full-scale units.
+
+    The window-weighted mean is removed before the window, not the plain one
+    (see sndr_db). A full-scale sine of amplitude 1 on a bin reads 1.
+    """
+    x = _finite_vector("signal", signal, 16)
+    length = x.size
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
+    weighted_mean = np.dot(x, window) / window.sum()
+    return np.abs(np.fft.rfft((x - weighted_mean) * window)) ** 2 / (window.sum() / 2) ** 2
+
+
 def sndr_db(signal, sample_rate, tone, band_low, band_high):
     """SNDR in a band from a coherent record, Hann window.
 
@@ -374,9 +387,7 @@ def sndr_db(signal, sample_rate, tone, band_low, band_high):
     if not low_bin <= tone_bin <= high_bin:
         raise MeasureError("tone is outside the band")
 
-    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
-    weighted_mean = np.dot(x, window) / window.sum()
-    power = np.abs(np.fft.rfft((x - weighted_mean) * window)) ** 2
+    power = hann_power(x)
 
     lobe = [k for k in (tone_bin - 1, tone_bin, tone_bin + 1) if k >= 1]
     band = list(range(low_bin, high_bin + 1))

@@ -41,12 +41,15 @@ def compare(loose, tight, vdd, clocks=CLOCKS):
     until = (start_loose + equal - 1) * PERIOD if differ.size else loose["time"][-1]
     # The integrators float in power-down, so the comparison starts at the
     # first code, with both loops closed.
-    inside = (loose["time"] >= start_loose * PERIOD) & (loose["time"] <= until)
-    time = loose["time"][inside]
+    # When the first code already differs, only its instant is compared.
+    first = start_loose * PERIOD
+    inside = (loose["time"] > first) & (loose["time"] <= until)
+    time = np.concatenate(([first], loose["time"][inside]))
     worst = {}
     for name, nodes in OUTPUTS.items():
         worst[name] = max(
-            float(np.max(np.abs(np.interp(time, tight["time"], tight[node]) - loose[node][inside])))
+            float(np.max(np.abs(np.interp(time, tight["time"], tight[node])
+                                - np.interp(time, loose["time"], loose[node]))))
             for node in nodes
         )
     return equal, worst

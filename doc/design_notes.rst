@@ -307,8 +307,14 @@ Fix
    4.1 times, so the run took 1123 s of CPU against 628 s beside it. The
    gate-netlist run already had the capacitors of note 19 and the others
    had the earlier ones. The decks were scratch copies of ``time50`` and
-   are not kept in the project. None was kept. CPU per clock is therefore not cut by a quarter, and the CI
-   time is held by the order of the long runs (record R7).
+   are not kept in the project. None was kept. CPU per clock is therefore
+   not cut by a quarter, and the CI time is held by the order of the long
+   runs (record R7).
+
+Later
+   A tolerance of 2 on the extraction was tried against the CI's time
+   (note 25). It took a fifth off the iterations and 4.4 dB to 5.2 dB off
+   convert, and was not kept.
 
 13. Calibration comparator kept its first decision
 ===================================================
@@ -767,6 +773,55 @@ Fix
    commit 7a002d4 wake_cm was 0.38 mV to 0.70 mV at the three corners,
    convert gave 64.72 dB at ss, and active power rose to 3.01 mW at tt.
 
+25. Converting clocks held the CI over 80 minutes
+==================================================
+
+Symptom
+   The clean-clone CI of commit 7a002d4 took 89.4 minutes, and its convert
+   runs 84 to 88 minutes each against 54 to 58 on the schematic (commit
+   b3b5c13), while ``time50`` had shown the reduced extraction only a tenth
+   slower than the schematic (records R6 and R7).
+
+Cause
+   Seven runs of bench ``piece`` at tt (200 converting clocks after wake),
+   started together on the folders of commit d7b6536, took 350083 Newton
+   iterations and 1276 s on the extraction, 349658 and 1169 s on the
+   schematic, 343118 and 1251 s on the extraction with ibias1 back at
+   20 uA, and 348679 and 1263 s with int2 as it was before its floor (note
+   23). The extraction costs 9 % a converting clock; the bias and the floor
+   cost 2 % at most. ``time50`` misled because its 143 clocks are mostly
+   wake: the CI's own convert at tt accepted 150 time points a clock in
+   WAKE and 254 in each converting clock. The rest of the gap to the
+   schematic's CI is not isolated. The same piece took 3.6 ms a Newton
+   iteration with seven runs side by side and 3.0 ms with four, and with
+   seven the machine reported a quarter of its time taken by its host
+   ("st" in top), so a run's wall time follows the machine's load
+   (suspected for the CI runs, which were not profiled).
+
+Tried
+   A truncation-error tolerance of 2 in place of the 1 that the XSPICE
+   devices force (``set xtrtol=2``, scratch copies of convert and piece).
+   The piece took 279543 iterations and 1014 s beside the same six runs, a
+   fifth less. Convert runs at ss, ff and ff at 1.62 V, started together
+   with nothing else running, took 61 to 67 minutes and gave 60.30 dB,
+   61.77 dB and 59.68 dB against 64.72 dB, 66.85 dB and 64.89 dB in the
+   CI of commit 7a002d4 at tolerance 1, on the same cells. The noise rose
+   most in the band's upper bins: 367 kHz to 500 kHz held -65.4 to -67.4
+   dBFS against -70.3 to -73.0 dBFS, and the bins below 333 kHz (the tone's
+   lobe left out) -76.4 to -80.5 against -78.0 to -81.2 dBFS. Gear integration (``method=gear``)
+   took 448079 iterations against 350083. Neither was kept.
+
+Result
+   Not mended. The long transients stay at tolerance 1, with their CPU a
+   converting clock, and the CI's time follows the machine's load. Scaled
+   by the piece's counts, the three convert runs above would have taken 76
+   to 84 minutes at tolerance 1 with nothing else running (estimated, not
+   run), against 54 to 58 minutes in the CI of commit b3b5c13 on the
+   schematic, whose piece costs 9 % less. A simulated SNDR that moves
+   4.4 dB to 5.2 dB between tolerances 1 and 2 also means that tolerance 1
+   may hold the convert figures down; a convert at the tight settings has
+   not been run (record R5).
+
 ==========
  Records
 ==========
@@ -942,10 +997,29 @@ reltol = 1e-3, bypass (CI)                197 of 197    3.05 mV   3.58 mV
 reltol = 1e-3, bypass, xtrtol = 7         1 of 197      137 mV    185 mV
 ========================================  ============  ========  ========
 
-The CI settings keep int2's outputs within 3.6 mV of the tight run over
+The CI settings kept int2's outputs within 3.6 mV of the tight run over
 197 codes, under the 5 mV that was set against the comparators' offset,
-so convert keeps them. The second line is the scratch run of note 12. The
+so convert kept them. The second line is the scratch run of note 12. The
 tight run took 671326 Newton iterations against 331933.
+
+On the drawn int1 (extraction, the folders of commit d7b6536) the check no
+longer measures a setting. The CI settings part from the tight run at the
+sixth code at tt (int1 42.0 mV and int2 90.4 mV away by then) and at the
+fourth at ss, and the runs already differ before the first decision: int2's
+differential output held in WAKE is 7 mV in the CI run and 25 mV in the
+tight run, and at the first converting edge 40 mV against 318 mV. Each run
+then follows a trajectory of its own. A truncation tolerance of 2 (note
+25) parted at the second code at tt. A second measure was tried in a
+scratch copy of bench/piece_compare.py: the map from each rising edge's
+integrator outputs, DAC levels and input to the next edge's outputs, fitted
+to the tight run, left each run's clocks within 2.2 mV of it at tt and ss
+at tolerances 1 and 2 alike (RMS 0.32 to 0.44 mV for int1 against a floor
+of 0.25 to 0.29 mV in the tight run). It passed tolerance 2, which took
+4.4 dB to 5.2 dB off convert (note 25), so it cannot judge a setting and
+was not kept. The SNDR of a whole convert run is the only measure here
+that has shown a setting's cost. A convert at the tight settings, which
+would show whether tolerance 1 itself holds the figures down, has not been
+run: from the piece's counts it would take about three times the CI run.
 
 R6. CPU profile of the whole circuit
 =====================================
@@ -984,6 +1058,25 @@ clock), the reduced extraction of note 20 took 347.1 s and 144173
 iterations (2.43 s a clock) and the schematic 315.6 s and 142533
 iterations (2.21 s a clock). A second set under heavier load gave the same
 order (3.82, 3.54 and 3.26 s a clock).
+
+Run ``piece`` at tt (wake and 200 converting clocks) measures the
+converting clocks, which ``time50`` mostly misses. The lines below were run
+on the folders of commit d7b6536 on 2026-12-21, the first seven side by side from 10:01
+and the last beside four other runs from 10:33 (note 25); the analysis time
+is the one that ngspice's ``rusage`` prints.
+
+=============================================  ==========  ========  ========  ==========
+Netlist and setting                            Iterations  Accepted  Rejected  Analysis
+=============================================  ==========  ========  ========  ==========
+schematic, tolerance 1                         349658      65935     26217     1169 s
+extraction, tolerance 1                        350083      66016     26437     1276 s
+extraction, ibias1 at 20 uA                    343118      64653     25684     1251 s
+extraction, int2 without its floor             348679      65826     26294     1263 s
+extraction, tolerance 2 (not kept)             279543      48657     19005     1014 s
+extraction, Gear integration                   448079      91136     36021     1657 s
+extraction, reltol = 1e-4, no bypass (tight)   679179      145019    57466     3277 s
+extraction, tolerance 3                        227203      39284     14137     710 s
+=============================================  ==========  ========  ========  ==========
 
 R7. CI time
 ============

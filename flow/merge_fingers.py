@@ -22,7 +22,7 @@ import re
 import sys
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
-         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 GROUND = "vss"
@@ -35,7 +35,7 @@ class NetlistError(ValueError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", text.lower())
     if not match:
         raise NetlistError(f"unparsed number {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]

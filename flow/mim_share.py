@@ -12,8 +12,9 @@
 # wiring and sidewall capacitance, given as a share of the kit model's value.
 
 import argparse
-import re
 import sys
+
+from merge_fingers import NetlistError, number
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 LIMIT = 1.0             # % of the devices' model value
@@ -32,21 +33,6 @@ M3_DW  = -0.025
 AREA_AF = 84.03         # aF/um2 of top plate
 EDGE_AF = 33.88         # aF/um of top plate edge
 INSET   = 0.39          # top plate metal4 inside the capm, both sides together
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
-         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", text.lower())
-    if not match:
-        raise NetlistError(f"unparsed number {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
 
 def model_value(w, l):
     """Kit model capacitance of one unit at tt, in fF."""

@@ -17,6 +17,7 @@ from measure import (  # noqa: E402
     chopped_output_density,
     chopper_translate,
     code_levels,
+    hann_power,
     kit_devices,
     phase_margin_deg,
     read_ascii_raw,
@@ -126,6 +127,21 @@ def test_sndr_ignores_out_of_band_end_terms():
 
     assert pooled(weighted) == pytest.approx(expected, abs=1)
     assert pooled(plain) < expected - 3
+
+
+def test_hann_power_reads_full_scale_and_drops_offset():
+    length = 960
+    n = np.arange(length)
+    full = hann_power(0.3 + np.sin(2 * math.pi * 3 * n / length))
+    half = hann_power(0.5 * np.sin(2 * math.pi * 3 * n / length))
+    assert full[3] == pytest.approx(1.0, rel=1e-9)
+    assert full[2] == pytest.approx(0.25, rel=1e-9)
+    assert full[0] < 1e-20
+    assert half[3] == pytest.approx(0.25, rel=1e-9)
+    with pytest.raises(MeasureError):
+        hann_power(np.append(np.zeros(20), np.nan))
+    with pytest.raises(MeasureError):
+        hann_power(np.zeros(4))
 
 
 def test_sndr_follows_amplitude():

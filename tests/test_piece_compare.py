@@ -82,3 +82,13 @@ def test_power_down_before_the_first_code_is_left_out():
     equal, worst = compare(loose, tight, VDD)
     assert equal == CLOCKS
     assert worst["int1"] == 0.0
+
+
+def test_first_code_differing_compares_its_instant():
+    sequence = codes(6)
+    other = sequence.copy()
+    other[0] = (other[0] + 1) % 4
+    equal, worst = compare(table(sequence), table(other, offset1=3e-3), VDD)
+    assert equal == 0
+    assert worst["int1"] == pytest.approx(3e-3, rel=1e-6)
+    assert worst["int2"] == 0.0

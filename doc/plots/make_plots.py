@@ -14,17 +14,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
-from measure import RATE, code_levels, read_ascii_raw, read_figures  # noqa: E402
+from measure import RATE, code_levels, hann_power, read_ascii_raw, read_figures  # noqa: E402
 
 
 def spectrum(codes_file, output, label):
     levels = code_levels(np.loadtxt(codes_file))
     length = levels.size
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
-    weighted_mean = np.dot(levels, window) / window.sum()
-    power = np.abs(np.fft.rfft((levels - weighted_mean) * window)) ** 2
     # a full-scale sine (amplitude 1) reads 0 dBFS
-    power /= (window.sum() / 2) ** 2
+    power = hann_power(levels)
     frequency = np.arange(power.size) * RATE / length
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
