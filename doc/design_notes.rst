@@ -794,8 +794,8 @@ Cause
    WAKE and 254 in each converting clock. The rest of the gap to the
    schematic's CI is not isolated. The same piece took 3.6 ms a Newton
    iteration with seven runs side by side and 3.0 ms with four, and with
-   seven the machine reported a quarter of its time taken by its host
-   ("st" in top), so a run's wall time follows the machine's load
+   seven top reported, at one reading, a quarter of the time taken by the
+   machine's host ("st"), so a run's wall time follows the machine's load
    (suspected for the CI runs, which were not profiled).
 
 Tried
@@ -803,20 +803,20 @@ Tried
    devices force (``set xtrtol=2``, scratch copies of convert and piece).
    The piece took 279543 iterations and 1014 s beside the same six runs, a
    fifth less. Convert runs at ss, ff and ff at 1.62 V, started together
-   with nothing else running, took 61 to 67 minutes and gave 60.30 dB,
+   beside one or two piece runs, took 61 to 67 minutes and gave 60.30 dB,
    61.77 dB and 59.68 dB against 64.72 dB, 66.85 dB and 64.89 dB in the
    CI of commit 7a002d4 at tolerance 1, on the same cells. The noise rose
    most in the band's upper bins: 367 kHz to 500 kHz held -65.4 to -67.4
-   dBFS against -70.3 to -73.0 dBFS, and the bins below 333 kHz (the tone's
-   lobe left out) -76.4 to -80.5 against -78.0 to -81.2 dBFS. Gear integration (``method=gear``)
-   took 448079 iterations against 350083. Neither was kept.
+   dBFS against -70.3 to -73.0 dBFS, and the bins below 333 kHz (the
+   tone's lobe left out) -76.4 to -80.5 against -78.0 to -81.2 dBFS. Gear
+   integration (``method=gear``) took 448079 iterations against 350083.
+   Neither was kept.
 
 Result
    Not mended. The long transients stay at tolerance 1, with their CPU a
-   converting clock, and the CI's time follows the machine's load. Scaled
-   by the piece's counts, the three convert runs above would have taken 76
-   to 84 minutes at tolerance 1 with nothing else running (estimated, not
-   run), against 54 to 58 minutes in the CI of commit b3b5c13 on the
+   converting clock. In the CI of commit 559dbbc the convert runs took 80
+   to 86 minutes, the last 55 to 60 of them with the machine to themselves
+   (record R7), against 54 to 58 minutes in the CI of commit b3b5c13 on the
    schematic, whose piece costs 9 % less. A simulated SNDR that moves
    4.4 dB to 5.2 dB between tolerances 1 and 2 also means that tolerance 1
    may hold the convert figures down; a convert at the tight settings has
@@ -1012,7 +1012,7 @@ then follows a trajectory of its own. A truncation tolerance of 2 (note
 25) parted at the second code at tt. A second measure was tried in a
 scratch copy of bench/piece_compare.py: the map from each rising edge's
 integrator outputs, DAC levels and input to the next edge's outputs, fitted
-to the tight run, left each run's clocks within 2.2 mV of it at tt and ss
+to the tight run, left each run's clocks within 2.3 mV of it at tt and ss
 at tolerances 1 and 2 alike (RMS 0.32 to 0.44 mV for int1 against a floor
 of 0.25 to 0.29 mV in the tight run). It passed tolerance 2, which took
 4.4 dB to 5.2 dB off convert (note 25), so it cannot judge a setting and
@@ -1061,9 +1061,9 @@ order (3.82, 3.54 and 3.26 s a clock).
 
 Run ``piece`` at tt (wake and 200 converting clocks) measures the
 converting clocks, which ``time50`` mostly misses. The lines below were run
-on the folders of commit d7b6536 on 2026-12-21, the first seven side by side from 10:01
-and the last beside four other runs from 10:33 (note 25); the analysis time
-is the one that ngspice's ``rusage`` prints.
+on the folders of commit d7b6536 on 2026-12-21, the first seven side by
+side from 10:01 and the last beside four other runs from 10:33 (note 25);
+the analysis time is the one that ngspice's ``rusage`` prints.
 
 =============================================  ==========  ========  ========  ==========
 Netlist and setting                            Iterations  Accepted  Rejected  Analysis
@@ -1137,9 +1137,37 @@ locked run had started. The benches took 446 core-minutes in all: convert
 pd_current 3.5 and the rest under 3. The convert runs took 84 to 88
 minutes against 54 to 58 minutes on the schematic (commit b3b5c13), while
 ``time50`` showed the reduced extraction only a tenth slower than the
-schematic. Converting clocks therefore cost the extraction more than the
-wake count that ``time50`` mostly holds, or the raised bias of note 24
-costs time steps (suspected, not isolated). The 80 minutes are not met.
+schematic. Note 25 later measured the converting clocks with bench
+``piece``: the extraction costs 9 % a converting clock and the bias of note
+24 and int2's floor 2 % at most, so the rest of the gap is the machine's
+load on that day (suspected). The 80 minutes are not met.
+
+The clean-clone run of commit 559dbbc (the measurements of note 25 and
+the shared helpers, with the decks and circuits of commit 7a002d4) with an
+empty HOME and nothing else running exited 0 in 5213 s (86.9 minutes):
+162 tests passed, tatchop lock PASS, spec OPEN with 26 of 38 items passed,
+faults PASS (2 of 2), last line SIGNOFF OPEN, and tatchop_int1 SIGNOFF
+PASS. Every row gave the figure of the run of 7a002d4, and the four convert
+runs wrote the same codes. The build and tests took 51 s, the
+configurations started at 12:19:08 and the drawn block's own run ended at
+12:20:30. At 12:38, with eight runs busy, top showed no time taken by
+the machine's host.
+
+==========================  ==========  ==========  ==========
+Run                         Started     Ended       Minutes
+==========================  ==========  ==========  ==========
+convert, tt                 12:19:19    13:40:44    81.4
+convert, ss (and headroom)  12:19:19    13:40:45    81.4
+convert, ff                 12:19:19    13:45:05    85.8
+low_rc_low_supply           12:22:18    13:42:02    79.7
+wake, tt ss ff              12:19:19    12:28:54    8.9 to 9.6
+pd_current                  12:19:19    12:22:28    3.2
+==========================  ==========  ==========  ==========
+
+Every other bench had ended by 12:45:26 (clkbuf the last), so the four
+convert runs had the machine to themselves for their last 55 to 60 minutes
+and still took 80 to 86 minutes. The 80 minutes are not met, and ff, the
+longest, sets the time.
 
 R8. Drawn first integrator
 ===========================

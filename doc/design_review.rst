@@ -433,7 +433,11 @@ gives each finding with its fix and the run that covers it. Figures in the
      - int1_noise, stab_int1 and a 200-clock piece of convert compared
        before and after (design note 20), CI time in record R7. Not met:
        the reduction saved 4 % to 7 % of CPU, and the clean-clone CI took
-       89.4 minutes against 80
+       89.4 minutes against 80. Design note 25 measured the converting
+       clocks (the extraction costs 9 %, the bias and int2's floor 2 %);
+       a truncation tolerance of 2 cut a fifth of the iterations but 4.4 dB
+       to 5.2 dB of SNDR and was not kept. The CI of commit 559dbbc took
+       86.9 minutes
 
 The check of the fixes gave four more findings, each now carried by the
 work.
