@@ -805,7 +805,8 @@ Tried
    fifth less. Convert runs at ss, ff and ff at 1.62 V, started together
    beside one or two piece runs, took 61 to 67 minutes and gave 60.30 dB,
    61.77 dB and 59.68 dB against 64.72 dB, 66.85 dB and 64.89 dB in the
-   CI of commit 7a002d4 at tolerance 1, on the same cells. The noise rose
+   CI of commit 7a002d4 at tolerance 1, on the same cells (int1 extracted,
+   the other blocks schematic). The noise rose
    most in the band's upper bins: 367 kHz to 500 kHz held -65.4 to -67.4
    dBFS against -70.3 to -73.0 dBFS, and the bins below 333 kHz (the
    tone's lobe left out) -76.4 to -80.5 against -78.0 to -81.2 dBFS. Gear
