@@ -112,10 +112,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole, side by side
-# Each run writes its own log, printed in turn once every run has ended.
+# The sign-off runs start as soon as everything is built, and the unit tests
+# and the MIM check run beside them, so that the whole-circuit transients,
+# which set the time, do not wait for them. Each run writes its own log,
+# printed in turn once every run has ended, and any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all test mim-check
+check: all
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -123,8 +126,9 @@ check: all test mim-check
 	    ( signoff run $$config > build/check/$$name.log 2>&1; \
 	      echo $$? > build/check/$$name.status ) & \
 	done; \
-	wait; \
 	status=0; \
+	$(MAKE) --no-print-directory test mim-check || status=1; \
+	wait; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo; echo "==== signoff run $$config (ended $$(date -u -r build/check/$$name.status +%H:%M:%S))"; \

@@ -16,6 +16,11 @@
 # Couplings between two signal nets under 1 fF are replaced by a capacitor
 # of the same value from each net to ground, so every net keeps its total.
 # Capacitors to the supply or to ground stay where they are.
+#
+# A device with every terminal on one net (the layout's row-end dummies,
+# dummy MIM units and resistor stubs tied to vss) carries no current and
+# holds no charge that another net sees, so it is left out. The simulator
+# would otherwise evaluate each of them at every Newton iteration.
 
 import argparse
 import re
@@ -39,6 +44,40 @@ def number(text):
     if not match:
         raise NetlistError(f"unparsed number {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+# ----------------------------------------------------------------------------
+# Devices shorted on one net
+# ----------------------------------------------------------------------------
+
+def terminals(fields):
+    """Nets of a device line: the fields between its name and its first parameter,
+    less the subcircuit name for an X line, or None for other lines."""
+    if not fields or fields[0][0] not in "xXcCrRmM":
+        return None
+    names = [field for field in fields[1:] if "=" not in field]
+    if fields[0][0] in "xX":
+        if len(names) < 2:
+            raise NetlistError(f"{fields[0]}: no nets and subcircuit")
+        return names[:-1]
+    if len(names) < 3:
+        raise NetlistError(f"{fields[0]}: no nets and value")
+    return names[:2]
+
+
+def drop_shorted(lines):
+    """The netlist's lines without devices whose terminals are all on one net,
+    and the names of those left out."""
+    kept = []
+    dropped = []
+    for line in lines:
+        fields = line.split()
+        nets = None if line.lstrip().startswith(("*", ".", "+")) else terminals(fields)
+        if nets and len(set(nets)) == 1:
+            dropped.append(fields[0])
+            continue
+        kept.append(line)
+    return kept, dropped
 
 
 # ----------------------------------------------------------------------------
@@ -176,16 +215,19 @@ def main():
     try:
         minimum = number(args.min_coupling)
         with open(args.netlist) as handle:
-            lines, fingers, devices = merge(handle.readlines())
+            lines, dropped = drop_shorted(handle.readlines())
+        lines, fingers, devices = merge(lines)
         lines, moved, couplings = ground_couplings(lines, minimum)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
 
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.netlist} with parallel fingers merged and couplings under "
-                     f"{args.min_coupling} moved to {GROUND} by flow/merge_fingers.py\n")
+        handle.write(f"* {args.netlist} with devices shorted on one net left out, parallel fingers "
+                     f"merged and couplings under {args.min_coupling} moved to {GROUND} "
+                     f"by flow/merge_fingers.py\n")
         handle.writelines(lines)
+    print(f"merge_fingers: {len(dropped)} devices shorted on one net left out")
     print(f"merge_fingers: {fingers} fingers as {devices} transistors")
     print(f"merge_fingers: {moved} couplings under {args.min_coupling} moved to {GROUND}, {couplings} kept")
     return 0

@@ -12,7 +12,7 @@ FLOW = os.path.join(os.path.dirname(__file__), "..", "flow")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 sys.path.insert(0, FLOW)
 
-from merge_fingers import NetlistError, ground_couplings, merge, number  # noqa: E402
+from merge_fingers import NetlistError, drop_shorted, ground_couplings, merge, number  # noqa: E402
 
 
 def read_case(name="fingers.spice"):
@@ -46,6 +46,25 @@ def test_other_elements_are_kept_in_order():
     lines, _, _ = merge(read_case())
     others = [line.split()[0] for line in lines if line.strip() and not line.startswith(("XM", "*"))]
     assert others == [".subckt", "X4", "C0", "C1", ".ends"]
+
+
+def test_devices_shorted_on_one_net_are_left_out():
+    lines, dropped = drop_shorted(read_case("shorted.spice"))
+    assert dropped == ["X1", "X2", "X4", "X6", "C0"]
+    kept = [line.split()[0] for line in lines if line.strip() and not line.startswith("*")]
+    # X3 has three terminals on vdd and its drain on tail, so it stays
+    assert kept == [".subckt", "X0", "X3", "X5", "X7", "C1", ".ends"]
+
+
+def test_a_netlist_without_shorted_devices_is_unchanged():
+    lines = read_case()
+    assert drop_shorted(lines) == (lines, [])
+
+
+@pytest.mark.parametrize("line", ["X9 sky130_fd_pr__nfet_01v8 w=1 l=1\n", "C9 a 1f\n"])
+def test_devices_without_nets_fail(line):
+    with pytest.raises(NetlistError, match="no nets"):
+        drop_shorted([".subckt x a\n", line, ".ends\n"])
 
 
 def test_numbers_with_scale_suffixes():

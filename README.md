@@ -29,7 +29,7 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 559dbbc with an empty HOME, which gave the same figure in every row, and the same codes, as the run of commit 7a002d4 before it. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
+The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (devices shorted on one net left out, parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 559dbbc with an empty HOME, which gave the same figure in every row, and the same codes, as the run of commit 7a002d4 before it. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -74,7 +74,7 @@ The model rows (sndr, noise_rise, the stretch rows and agreement) and the contro
 
 `make sim` builds the controller and runs the convert bench at the typical corner, printing its figures. The project row `low_rc_low_supply` adds a second run of the same bench with vdd = 1.62 V.
 
-`make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its reduced extraction), runs the unit tests of the measurement and flow code, runs `make mim-check` and runs `signoff run` on every configuration in `signoff/` side by side: `tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone. Each run's log is printed once both have ended. It is the command that CI runs, and `make test` runs the unit tests alone.
+`make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its reduced extraction), then starts `signoff run` on every configuration in `signoff/` side by side (`tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone) and runs the unit tests of the measurement and flow code and `make mim-check` beside them. Each run's log is printed once both have ended, and a failed test fails the target. It is the command that CI runs, and `make test` runs the unit tests alone.
 
 Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners and wake at the supply and temperature crossings, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run, `make paths` runs each chopped path of int1 on its own (on the schematic, whose inner subcircuits the bench holds) and `make plots` remakes the datasheet plots and the layout picture.
 
