@@ -574,6 +574,18 @@ Correction
    thirds of the whole circuit's CPU time and the matrix about an eighth
    (suspected from the profile, not isolated).
 
+   The step also leaves out every device whose terminals all lie on one
+   net: the row-end dummy transistors (30 fingers in 8 groups, such as
+   four pfet_01v8_lvt fingers with every terminal on path A's source), 18
+   dummy MIM units and 8 resistor stubs tied to vss. None of them carries
+   current or holds charge that another net sees, and the reduced netlist
+   now holds the schematic's 138 transistors, which LVS matched uniquely
+   against the schematic. In two pairs of bench ``piece`` runs at tt made
+   side by side (record R6) it took 345869 Newton iterations against
+   350083 and 1250 s and 1271 s against 1289 s and 1312 s. Runs
+   ``int1_noise`` and ``stab_int1`` at tt gave 27.767 nV/rtHz, as before,
+   and phase margins of 65.72 deg and 66.83 deg at -40 C and 85 C.
+
 21. Extracted C1 above the replica's
 =====================================
 
@@ -791,12 +803,25 @@ Cause
    23). The extraction costs 9 % a converting clock; the bias and the floor
    cost 2 % at most. ``time50`` misled because its 143 clocks are mostly
    wake: the CI's own convert at tt accepted 150 time points a clock in
-   WAKE and 254 in each converting clock. The rest of the gap to the
-   schematic's CI is not isolated. The same piece took 3.6 ms a Newton
-   iteration with seven runs side by side and 3.0 ms with four, and with
-   seven top reported, at one reading, a quarter of the time taken by the
-   machine's host ("st"), so a run's wall time follows the machine's load
-   (suspected for the CI runs, which were not profiled).
+   WAKE and 254 in each converting clock. The same piece took 3.6 ms a
+   Newton iteration with seven runs side by side and 3.0 ms with four, and
+   with seven top reported, at one reading, a quarter of the time taken by
+   the machine's host ("st"), so a run's wall time follows the machine's
+   load (suspected for the CI runs, which were not profiled).
+
+   Later, the rest of the gap was isolated as the machine's. The piece on
+   the schematic of commit b3b5c13 and on the schematic of commit f2947d7,
+   run side by side from 15:36 on the same day, took 349153 and 349658
+   iterations and 1377 s and 1381 s, so nothing changed in the circuits
+   since the CI of b3b5c13 costs a converting clock. The same schematic
+   piece had taken 1169 s at 10:01 with seven runs side by side: the
+   machine's speed moved by 18 % within the day with fewer runs beside it
+   (its cause, other load on the host, is suspected). In the extraction's
+   piece, ngspice's ``rusage`` gave 69 % of the analysis time to loading
+   the matrix, which evaluates every device, 12 % to factoring it and 5 %
+   to the truncation-error test, and ``perf`` put 92 % of the samples in
+   ngspice itself and 0.2 % in the controller's co-simulation (Icarus and
+   the XSPICE bridges).
 
 Tried
    A truncation-error tolerance of 2 in place of the 1 that the XSPICE
@@ -813,6 +838,28 @@ Tried
    integration (``method=gear``) took 448079 iterations against 350083.
    Neither was kept.
 
+   Later, with the piece at tt on the extraction, four runs side by side
+   each time (record R6): an iteration limit of 30 a time point in place
+   of 10 (``itl4``) gave the same 350083 iterations and 26437 rejected
+   points, so every rejection is the truncation-error test's and none the
+   iteration limit's. A largest step of 0.5 ns or 0.25 ns in place of 2 ns
+   took 364608 and 396874 iterations, since the points that it adds
+   between the clock's edges outnumber the rejections that it saves; not
+   kept. Leaving out the devices shorted on one net (note 20) took 1.2 %
+   fewer iterations and about 3 % less time, and was kept. A run that saved
+   the clocks, the chopper controls, the DAC levels and the codes showed
+   where the 278 points of each of three converting clocks fall: 58 at clk's rising edge
+   (clkq and clkd at 0.5 ns, the comparators' decision), 92 from 3 ns to
+   5.5 ns (clkr at 3.9 ns, the retimed levels and the DAC at 4.1 ns), 39 at
+   clk's falling edge (the comparators' reset at 16.3 ns) and 55 from 18 ns
+   to 19.5 ns (clkr falling at 18.4 ns, the controller's chopper and code
+   outputs at 18.5 ns to 18.6 ns). Each cluster is the circuit's own
+   switching, and the steps there are 7 ps to 40 ps. ``make check`` now
+   starts the sign-off runs as soon as everything is built and runs the
+   unit tests and the MIM check beside them, which had held the first run
+   back by about 30 s (51 s from the start of ``.ci/run`` in the CI of
+   commit 559dbbc, 23 s in that of commit c46dbe7).
+
 Result
    Not mended. The long transients stay at tolerance 1, with their CPU a
    converting clock. In the CI of commit 559dbbc the convert runs took 80
@@ -822,6 +869,22 @@ Result
    4.4 dB to 5.2 dB between tolerances 1 and 2 also means that tolerance 1
    may hold the convert figures down; a convert at the tight settings has
    not been run (record R5).
+
+   The clean-clone CI of commit c46dbe7, with the shorted devices left out
+   and the tests beside the sign-off runs, was started at 17:12:58 on the
+   same day as that of commit 559dbbc, with nothing else running. Its
+   wake runs took 10.3 to 11.2 minutes against 8.9 to 9.6, pd_current 3.7
+   against 3.2, and its four convert runs had not ended after 100 minutes,
+   when signoff stopped them at the bench's time-out, so the CI failed
+   (record R7). On a netlist that costs 3 % less, wake and pd_current took
+   16 % longer and the convert runs at least 17 % longer than at 12:19,
+   while the host took 0.1 % to 4.5 % of the time at five readings ("st"
+   in /proc/stat). The convert bench's time-out is now 115 minutes, inside
+   the CI's 120, so that a slow machine does not fail a run that would
+   still land. The 80 minutes are not met: the convert runs alone take 80
+   to more than 100 minutes on this machine, depending on its speed on
+   the day, and no setting or exact reduction tried here takes a tenth off
+   them.
 
 ==========
  Records
@@ -1079,6 +1142,28 @@ extraction, reltol = 1e-4, no bypass (tight)   679179      145019    57466     3
 extraction, tolerance 3                        227203      39284     14137     710 s
 =============================================  ==========  ========  ========  ==========
 
+The lines below were run the same day in three sets of four side by side
+(15:36, 16:01 and 16:28), on the folders of commit f2947d7 and, for the
+first line, b3b5c13. Times compare within a set only; the schematic of
+f2947d7 took 1169 s at 10:01 and 1381 s at 15:36 (note 25).
+
+=============================================  ===  ==========  ========  ========  ==========
+Netlist and setting                            Set  Iterations  Accepted  Rejected  Analysis
+=============================================  ===  ==========  ========  ========  ==========
+schematic of commit b3b5c13                    1    349153      66035     26067     1377 s
+schematic                                      1    349658      65935     26217     1381 s
+extraction, ``itl4=30``                        1    350083      66016     26437     1504 s
+extraction                                     2    350083      66016     26437     1338 s
+extraction, dummy transistors left out         2    345737      65106     26030     1245 s
+extraction, largest step 0.5 ns                2    364608      73600     25273     1341 s
+extraction, largest step 0.25 ns               2    396874      86855     23766     1525 s
+extraction, twice                              3    350083      66016     26437     1289 s, 1312 s
+extraction, shorted devices left out, twice    3    345869      65154     26096     1250 s, 1271 s
+=============================================  ===  ==========  ========  ========  ==========
+
+A fourth run of the first set, the extraction under ``perf``, took 1547 s
+and is left out of the table.
+
 R7. CI time
 ============
 
@@ -1169,6 +1254,31 @@ Every other bench had ended by 12:45:26 (clkbuf the last), so the four
 convert runs had the machine to themselves for their last 55 to 60 minutes
 and still took 80 to 86 minutes. The 80 minutes are not met, and ff, the
 longest, sets the time.
+
+The clean-clone run of commit c46dbe7 (the shorted devices of note 20 left
+out, the tests beside the sign-off runs) with an empty HOME and nothing
+else running started at 17:12:58 the same day and exited 2 after 6239 s
+(104 minutes). The configurations started at 17:13:21, 23 s after the
+start, and the unit tests (166 passed) ran beside them. The drawn block's
+own run ended at 17:15:02 with SIGNOFF PASS, and every other bench had
+ended by 17:45:33. The four convert runs had not ended after 100 minutes,
+and signoff stopped them at the bench's time-out, so the rows convert,
+convert_tt, power, headroom and low_rc_low_supply gave no value, the spec
+group passed 21 of 38 items and the last line was SIGNOFF FAIL. Every other
+row was met; those that moved with the netlist were int1_psrr (78.75 dB
+worst, ss sample 1), wake_cm (0.89 mV at ff, 0.29 tt, 0.57 ss),
+pd_current (1.66 uA) and int2_settle (0.973 us at ss, unchanged to 1 ns).
+
+==========================  ==========  ==========  ==========
+Run                         Started     Ended       Minutes
+==========================  ==========  ==========  ==========
+convert, tt ss ff           17:13:30    18:53:30    100, stopped
+low_rc_low_supply           17:16:50    18:56:50    100, stopped
+wake, tt ss ff              17:13:30    17:24:44    10.3 to 11.2
+pd_current                  17:13:30    17:17:10    3.7
+==========================  ==========  ==========  ==========
+
+The convert bench's time-out is now 115 minutes (note 25).
 
 R8. Drawn first integrator
 ===========================

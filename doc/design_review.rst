@@ -437,7 +437,10 @@ gives each finding with its fix and the run that covers it. Figures in the
        clocks (the extraction costs 9 %, the bias and int2's floor 2 %);
        a truncation tolerance of 2 cut a fifth of the iterations but 4.4 dB
        to 5.2 dB of SNDR and was not kept. The CI of commit 559dbbc took
-       86.9 minutes
+       86.9 minutes. Leaving the extraction's shorted dummies out saved
+       about 3 %, and the CI of commit c46dbe7 later that day failed when
+       its convert runs passed their 100-minute time-out on a machine about
+       a sixth slower; the time-out is now 115 minutes (design note 25)
 
 The check of the fixes gave four more findings, each now carried by the
 work.

@@ -29,7 +29,7 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (devices shorted on one net left out, parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 559dbbc with an empty HOME, which gave the same figure in every row, and the same codes, as the run of commit 7a002d4 before it. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
+The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (devices shorted on one net left out since commit c46dbe7, parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 559dbbc with an empty HOME, which gave the same figure in every row, and the same codes, as the run of commit 7a002d4 before it. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -59,6 +59,8 @@ The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) an
 | clock_runts (project row, schematic) | 0 | 0 | clkbuf |
 
 That run exited 0 in 5213 s (86.9 minutes) with 162 tests passed, over the 80 minutes that the next work needs (design note 25). The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
+
+A clean-clone run of commit c46dbe7 later the same day, which leaves the extraction's shorted dummies out (design note 20), failed: its convert runs had not ended when their 100-minute time-out stopped them, on a machine that ran wake and pd_current 16 % slower than in the run above. Every other row was met in it, with int1_psrr at 78.75 dB, wake_cm at 0.89 mV and pd_current at 1.66 µA. The convert bench's time-out is now 115 minutes, inside the CI's 120, and a whole CI takes 80 to more than 100 minutes on this machine, depending on its speed on the day (design note 25, record R7).
 
 int1 takes a bias of 30 µA and ready rises four periods after the first decision, so that int1's second stage does not slew at ss and the reset's kick has passed when ready rises (design note 24). int2's virtual grounds are held above its pair's turn-on through WAKE (design note 23). The SNDR estimate removes the window-weighted mean before the Hann window, which took the convert figures from about 57 dB to 65 dB on the same codes (design note 22). The calibration settles on code 2 at tt, 0 at ss and 13 at ff. The extraction counts each MIM unit's metal4 over metal3 a second time, so C1 and its bank simulate about 4.4 % above their drawn value. That is a fault of the extraction, listed in `signoff/pending` with `make mim-check` as the check that stands in (design note 21). Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows, the CPU profile and the CI schedule are recorded in `doc/design_notes.rst`.
 
