@@ -876,12 +876,17 @@ Result
    wake runs took 10.3 to 11.2 minutes against 8.9 to 9.6, pd_current 3.7
    against 3.2, and its four convert runs had not ended after 100 minutes,
    when signoff stopped them at the bench's time-out, so the CI failed
-   (record R7). On a netlist that costs 3 % less, wake and pd_current took
-   16 % longer and the convert runs at least 17 % longer than at 12:19,
+   (record R7). On a netlist that costs about 3 % less a converting
+   clock, wake and pd_current took 16 % longer and the convert runs at least 17 % longer than at 12:19,
    while the host took 0.1 % to 4.5 % of the time at five readings ("st"
    in /proc/stat). The convert bench's time-out is now 115 minutes, inside
    the CI's 120, so that a slow machine does not fail a run that would
-   still land. The 80 minutes are not met: the convert runs alone take 80
+   still land. Four piece runs made at 18:57, the same decks as the third
+   set of record R6, took 32 % longer than at 16:28 (1661 s to 1723 s
+   against 1250 s to 1312 s), with the same iterations, so at that speed
+   the convert runs would take about 105 to 110 minutes, and the CI,
+   whose low_rc_low_supply run starts 4 minutes in, 110 to 115, close to
+   its 120 (estimate from the piece, not run). The 80 minutes are not met: the convert runs alone take 80
    to more than 100 minutes on this machine, depending on its speed on
    the day, and no setting or exact reduction tried here takes a tenth off
    them.
@@ -1143,8 +1148,10 @@ extraction, tolerance 3                        227203      39284     14137     7
 =============================================  ==========  ========  ========  ==========
 
 The lines below were run the same day in three sets of four side by side
-(15:36, 16:01 and 16:28), on the folders of commit f2947d7 and, for the
-first line, b3b5c13. Times compare within a set only; the schematic of
+(15:36, 16:01 and 16:28) and a fourth set at 18:57, once the CI of
+commit c46dbe7 had ended, on the folders of commit f2947d7, with the
+first line on those of commit b3b5c13 and the last on the reduction of
+commit c46dbe7. Times compare within a set only; the schematic of
 f2947d7 took 1169 s at 10:01 and 1381 s at 15:36 (note 25).
 
 =============================================  ===  ==========  ========  ========  ==========
@@ -1159,6 +1166,8 @@ extraction, largest step 0.5 ns                2    364608      73600     25273 
 extraction, largest step 0.25 ns               2    396874      86855     23766     1525 s
 extraction, twice                              3    350083      66016     26437     1289 s, 1312 s
 extraction, shorted devices left out, twice    3    345869      65154     26096     1250 s, 1271 s
+extraction, twice                              4    350083      66016     26437     1723 s, 1712 s
+extraction, shorted devices left out, twice    4    345869      65154     26096     1672 s, 1661 s
 =============================================  ===  ==========  ========  ========  ==========
 
 A fourth run of the first set, the extraction under ``perf``, took 1547 s
