@@ -51,12 +51,13 @@ def number(text):
 # ----------------------------------------------------------------------------
 
 def terminals(fields):
-    """Nets of a device line: the fields between its name and its first parameter,
-    less the subcircuit name for an X line, or None for other lines."""
-    if not fields or fields[0][0] not in "xXcCrRmM":
+    """Nets of a device line, or None for other lines: the fields that are not
+    parameters, less the subcircuit or model name of an X or M line and less
+    the value of a C or R line."""
+    if not fields or fields[0][0] not in "xXmMcCrR":
         return None
     names = [field for field in fields[1:] if "=" not in field]
-    if fields[0][0] in "xX":
+    if fields[0][0] in "xXmM":
         if len(names) < 2:
             raise NetlistError(f"{fields[0]}: no nets and subcircuit")
         return names[:-1]

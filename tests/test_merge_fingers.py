@@ -56,6 +56,12 @@ def test_devices_shorted_on_one_net_are_left_out():
     assert kept == [".subckt", "X0", "X3", "X5", "X7", "C1", ".ends"]
 
 
+def test_a_mosfet_element_counts_all_four_terminals():
+    lines = [".subckt x a b\n", "M1 a a b b nmos w=1 l=1\n", "M2 b b b b nmos w=1 l=1\n", ".ends\n"]
+    kept, dropped = drop_shorted(lines)
+    assert dropped == ["M2"] and kept[1].startswith("M1")
+
+
 def test_a_netlist_without_shorted_devices_is_unchanged():
     lines = read_case()
     assert drop_shorted(lines) == (lines, [])
