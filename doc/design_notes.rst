@@ -839,16 +839,16 @@ Tried
    Neither was kept.
 
    Later, with the piece at tt on the extraction, four runs side by side
-   each time (record R6): an iteration limit of 30 a time point in place
-   of 10 (``itl4``) gave the same 350083 iterations and 26437 rejected
-   points, so every rejection is the truncation-error test's and none the
-   iteration limit's. A largest step of 0.5 ns or 0.25 ns in place of 2 ns
-   took 364608 and 396874 iterations, since the points that it adds
-   between the clock's edges outnumber the rejections that it saves; not
-   kept. Leaving out the devices shorted on one net (note 20) took 1.2 %
-   fewer iterations and about 3 % less time, and was kept. A run that saved
-   the clocks, the chopper controls, the DAC levels and the codes showed
-   where the 278 points of each of three converting clocks fall: 58 at clk's rising edge
+   each time (record R6): an iteration limit of 30 a time point in place of
+   10 (``itl4``) gave the same 350083 iterations and 26437 rejected points,
+   so every rejection is the truncation-error test's and none the iteration
+   limit's. A largest step of 0.5 ns or 0.25 ns in place of 2 ns took
+   364608 and 396874 iterations, since the points that it adds between the
+   clock's edges outnumber the rejections that it saves; not kept. Leaving
+   out the devices shorted on one net (note 20) took 1.2 % fewer iterations
+   and about 3 % less time, and was kept. A run that saved the clocks, the
+   chopper controls, the DAC levels and the codes showed where the 278
+   points of each of three converting clocks fall: 58 at clk's rising edge
    (clkq and clkd at 0.5 ns, the comparators' decision), 92 from 3 ns to
    5.5 ns (clkr at 3.9 ns, the retimed levels and the DAC at 4.1 ns), 39 at
    clk's falling edge (the comparators' reset at 16.3 ns) and 55 from 18 ns
@@ -872,24 +872,24 @@ Result
 
    The clean-clone CI of commit c46dbe7, with the shorted devices left out
    and the tests beside the sign-off runs, was started at 17:12:58 on the
-   same day as that of commit 559dbbc, with nothing else running. Its
-   wake runs took 10.3 to 11.2 minutes against 8.9 to 9.6, pd_current 3.7
+   same day as that of commit 559dbbc, with nothing else running. Its wake
+   runs took 10.3 to 11.2 minutes against 8.9 to 9.6, pd_current 3.7
    against 3.2, and its four convert runs had not ended after 100 minutes,
    when signoff stopped them at the bench's time-out, so the CI failed
-   (record R7). On a netlist that costs about 3 % less a converting
-   clock, wake and pd_current took 16 % longer and the convert runs at least 17 % longer than at 12:19,
-   while the host took 0.1 % to 4.5 % of the time at five readings ("st"
-   in /proc/stat). The convert bench's time-out is now 115 minutes, inside
-   the CI's 120, so that a slow machine does not fail a run that would
-   still land. Four piece runs made at 18:57, the same decks as the third
-   set of record R6, took 32 % longer than at 16:28 (1661 s to 1723 s
-   against 1250 s to 1312 s), with the same iterations, so at that speed
-   the convert runs would take about 105 to 110 minutes, and the CI,
+   (record R7). On a netlist that costs about 3 % less a converting clock,
+   wake and pd_current took 16 % longer and the convert runs at least 17 %
+   longer than at 12:19, while the host took 0.1 % to 4.5 % of the time at
+   five readings ("st" in /proc/stat). The convert bench's time-out is now
+   115 minutes, inside the CI's 120, so that a slow machine does not fail a
+   run that would still land. Four piece runs made at 18:57, the same decks
+   as the third set of record R6, took 32 % longer than at 16:28 (1661 s to
+   1723 s against 1250 s to 1312 s), with the same iterations, so at that
+   speed the convert runs would take about 105 to 110 minutes, and the CI,
    whose low_rc_low_supply run starts 4 minutes in, 110 to 115, close to
-   its 120 (estimate from the piece, not run). The 80 minutes are not met: the convert runs alone take 80
-   to more than 100 minutes on this machine, depending on its speed on
-   the day, and no setting or exact reduction tried here takes a tenth off
-   them.
+   its 120 (estimate from the piece, not run). The 80 minutes are not met:
+   the convert runs alone take 80 to more than 100 minutes on this machine,
+   depending on its speed on the day, and no setting or exact reduction
+   tried here takes a tenth off them.
 
 ==========
  Records
@@ -1276,7 +1276,8 @@ convert_tt, power, headroom and low_rc_low_supply gave no value, the spec
 group passed 21 of 38 items and the last line was SIGNOFF FAIL. Every other
 row was met; those that moved with the netlist were int1_psrr (78.75 dB
 worst, ss sample 1), wake_cm (0.89 mV at ff, 0.29 tt, 0.57 ss),
-pd_current (1.66 uA) and int2_settle (0.973 us at ss, unchanged to 1 ns).
+pd_current (1.66 uA) and int2_settle (0.973 us at ss, unchanged to 1 ns),
+each on extracted int1 with the other blocks schematic.
 
 ==========================  ==========  ==========  ==========
 Run                         Started     Ended       Minutes

@@ -60,7 +60,7 @@ The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) an
 
 That run exited 0 in 5213 s (86.9 minutes) with 162 tests passed, over the 80 minutes that the next work needs (design note 25). The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
 
-A clean-clone run of commit c46dbe7 later the same day, which leaves the extraction's shorted dummies out (design note 20), failed: its convert runs had not ended when their 100-minute time-out stopped them, on a machine that ran wake and pd_current 16 % slower than in the run above. Every other row was met in it, with int1_psrr at 78.75 dB, wake_cm at 0.89 mV and pd_current at 1.66 µA. The convert bench's time-out is now 115 minutes, inside the CI's 120, and a whole CI takes 80 to more than 100 minutes on this machine, depending on its speed on the day (design note 25, record R7).
+A clean-clone run of commit c46dbe7 later the same day, which leaves the extraction's shorted dummies out (design note 20), failed: its convert runs had not ended when their 100-minute time-out stopped them, on a machine that ran wake and pd_current 16 % slower than in the run above. Every other row was met in it, with int1_psrr at 78.75 dB, wake_cm at 0.89 mV and pd_current at 1.66 µA (extracted int1, the other blocks schematic). The convert bench's time-out is now 115 minutes, inside the CI's 120, and a whole CI takes 80 to more than 100 minutes on this machine, depending on its speed on the day (design note 25, record R7).
 
 int1 takes a bias of 30 µA and ready rises four periods after the first decision, so that int1's second stage does not slew at ss and the reset's kick has passed when ready rises (design note 24). int2's virtual grounds are held above its pair's turn-on through WAKE (design note 23). The SNDR estimate removes the window-weighted mean before the Hann window, which took the convert figures from about 57 dB to 65 dB on the same codes (design note 22). The calibration settles on code 2 at tt, 0 at ss and 13 at ff. The extraction counts each MIM unit's metal4 over metal3 a second time, so C1 and its bank simulate about 4.4 % above their drawn value. That is a fault of the extraction, listed in `signoff/pending` with `make mim-check` as the check that stands in (design note 21). Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows, the CPU profile and the CI schedule are recorded in `doc/design_notes.rst`.
 
