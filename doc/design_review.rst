@@ -210,6 +210,13 @@ gives each finding with the fix and the run that now covers it.
        states at each pairing of RC and measured delay, and the worst
        window at the locked pairings is now 56.8 dB to 59.8 dB.
      - ``make loop-sweep``, record R1 of the design notes
+   * - V8
+     - pd low while vdd ramped raised ready before int1's bias was up,
+       since only pd clears the controller.
+     - misleads a user
+     - README gives the power-up sequence, pd_current's condition, vrefp's
+       power-down current, the record spread and int1_psrr's servo.
+     - none, documents only
 
 4. Review of the calibration change
 ===================================

@@ -38,9 +38,9 @@ The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) an
 | power, active (extracted) | ≤ 6 mW | 3.01 mW | convert, tt |
 | wake, pd falling to ready (extracted) | ≤ 5 µs | 2.794 µs at ss | wake, tt ss ff |
 | wake_cm, common mode at ready (extracted) | ≤ 20 mV | 0.70 mV at ff (0.38 tt, 0.58 ss) | wake, tt ss ff |
-| pd_current, ff, 85 °C (extracted) | ≤ 5 µA | 1.65 µA | pd_current, ff |
+| pd_current, ff, 85 °C, after a power-up with pd high (extracted) | ≤ 5 µA | 1.65 µA | pd_current, ff |
 | int1_noise at 20 kHz, chopping on, estimate from .noise (extracted) | ≤ 30 nV/√Hz | 27.77 at tt (20.35 ss, 26.38 ff) | int1_noise, trim codes 0 and 15 |
-| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias (extracted) | ≥ 46 dB | 78.83 dB at ss | int1_psrr, trim codes 0 and 15 |
+| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias, with a servo in place of the DAC (extracted) | ≥ 46 dB | 78.83 dB at ss | int1_psrr, trim codes 0 and 15 |
 | int1_pm, int1_cmfb_pm (extracted) | ≥ 45° | 62.1° (ff, −40 °C), 74.4° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
 | int2_pm, int2_cmfb_pm (schematic) | ≥ 45° | 45.9° (ff, −40 °C), 65.5° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
 | bias_start (schematic) | ≤ 1 µs | 0.117 µs at ss | bias_start |
@@ -57,6 +57,8 @@ The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) an
 | dac_ron (project row, schematic) | ≤ 0.3 % | 0.221 % at ss | dac_match |
 | retime_delay, clk to clkr (project row, schematic) | 2.5 ns to 4.7 ns | 3.69 ns to 4.15 ns | clkbuf |
 | clock_runts (project row, schematic) | 0 | 0 | clkbuf |
+
+Each convert, headroom and low_rc_low_supply figure is one 960-code record. Records of the same circuit spread by several dB, as the ideal loop's 960-code windows do in record R1 of the design notes.
 
 That run exited 0 in 5213 s (86.9 minutes) with 162 tests passed, over the 80 minutes that the next work needs (design note 25). The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
 
@@ -79,6 +81,26 @@ The model rows (sndr, noise_rise, the stretch rows and agreement) and the contro
 `make check` builds everything from source (the controller, the first integrator's GDS from its Magic script and its reduced extraction), then starts `signoff run` on every configuration in `signoff/` side by side (`tatchop.toml` for the macro and `tatchop_int1.toml` for the drawn first integrator alone) and runs the unit tests of the measurement and flow code and `make mim-check` beside them. Each run's log is printed once both have ended, and a failed test fails the target. It is the command that CI runs, and `make test` runs the unit tests alone.
 
 Longer sweeps stay outside CI as make targets, and their results are recorded in `doc/design_notes.rst`: `make crossed` runs the shortest bench of each block at the crossed corners and wake at the supply and temperature crossings, `make accuracy` runs a 200-clock piece of convert at the CI settings and at reltol = 1e-4, `make loop-sweep` runs the ideal loop at each corner's RC product and measured delay, `make time50` times a short whole-circuit run, `make paths` runs each chopped path of int1 on its own (on the schematic, whose inner subcircuits the bench holds) and `make plots` remakes the datasheet plots and the layout picture.
+
+## Pins and operation
+
+The macro's pins are listed in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | Differential input through 500 Ω a leg, common mode 0.5 V ± 0.05 V, full scale 1.0 V differential peak |
+| clk | in | 32 MHz clock, 50 % duty |
+| vrefp, vrefn | in | DAC and ladder references, 1.0 V and 0 V |
+| pd | in | Power-down, active high, asynchronous |
+| code[1:0] | out | Output code, offset binary, changes on the falling edge of clk |
+| ready | out | High from the first valid code after pd falls, low once pd rises |
+| vdd, vss | supply | 1.62 V to 1.98 V, −40 °C to 85 °C |
+
+When pd falls, the bias starts, the controller counts the wake-up periods and trims C1 and C2 by the RC calibration, and then releases the integrators' resets, starts chopping and raises ready once the first codes are valid. When pd rises, the clocks, the bias, the DAC switches and the ladder are turned off and ready falls.
+
+pd must be held high while vdd ramps and for at least 50 ns after vdd is within its range. The controller's registers are cleared by pd alone, with no power-on reset, and the bias start-up needs pda high for that time. With pd low at power-up, the controller's state, ready and the trim code are undefined until pd has been high.
+
+The pd_current row is the vdd current after a power-up with pd high, with no conversion before it. In power-down after a conversion, vrefp carries a static current to vss through the quantizer's taps, their averaging resistors and the integrators' resistors, so the reference must supply it while pd is high.
 
 ## Tools
 
