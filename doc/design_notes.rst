@@ -1290,6 +1290,27 @@ pd_current                  17:13:30    17:17:10    3.7
 
 The convert bench's time-out is now 115 minutes (note 25).
 
+The clean-clone run of commit 934f53a (the netlist of c46dbe7) with an
+empty HOME, the stock ngspice and nothing else running started at 07:29:56
+and exited 0 after 1367 s (22.8 minutes): 167 tests passed, tatchop lock
+PASS, spec OPEN with 26 of 38 items passed, faults PASS (2 of 2), last line
+SIGNOFF OPEN, and tatchop_int1 SIGNOFF PASS. The configurations started at
+07:30:09. Its figures are the README's, and a run of commit dfd4d06 just
+before it gave the same figure in every row. The four convert runs took a
+quarter of the time of the runs above with the same decks, which is
+suspected to be the machine's speed (not isolated).
+
+==========================  ==========  ==========  ==========
+Run                         Started     Ended       Minutes
+==========================  ==========  ==========  ==========
+convert, tt                 07:30:16    07:51:20    21.1
+convert, ss (and headroom)  07:30:16    07:51:36    21.3
+convert, ff                 07:30:16    07:52:40    22.4
+low_rc_low_supply           07:31:42    07:52:11    20.5
+wake, tt                    07:30:16    07:33:07    2.9
+pd_current                  07:30:16    07:31:42    1.4
+==========================  ==========  ==========  ==========
+
 R8. Drawn first integrator
 ===========================
 

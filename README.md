@@ -29,24 +29,24 @@ tatchop is a second-order continuous-time delta-sigma ADC macro on SKY130 for th
 
 ## Results
 
-The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (devices shorted on one net left out since commit c46dbe7, parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 559dbbc with an empty HOME, which gave the same figure in every row, and the same codes, as the run of commit 7a002d4 before it. The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
+The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) and every bench that holds it simulates its extracted netlist, capacitance only, reduced for speed by `make extract` (devices shorted on one net left out since commit c46dbe7, parallel fingers merged with their own mismatch draw, couplings under 1 fF moved to ground at both nets). The other blocks are schematics on the kit's transistors with junction areas and estimated wire loads. Every figure below is from the `signoff run` that `.ci/run` made on a clean clone of commit 934f53a with an empty HOME and the stock ngspice, which gave the same figure in every row as a run of commit dfd4d06 before it (that run failed only on its lock check, whose locked file had changed). The worst value over the row's corners and samples is given, with where it fell. "Extracted" marks a bench that holds the drawn int1. Rows not met, or not yet built, stand in `signoff/pending`.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz (extracted) | ≥ 54 dB | 65.46 dB | convert, tt |
-| convert, every corner (extracted) | ≥ 54 dB | 64.72 dB at ss (65.46 tt, 66.85 ff) | convert, tt ss ff |
+| convert_tt, SNDR of 960 codes, −6 dBFS, 100 kHz (extracted) | ≥ 54 dB | 66.06 dB | convert, tt |
+| convert, every corner (extracted) | ≥ 54 dB | 59.55 dB at ss (66.06 tt, 65.63 ff) | convert, tt ss ff |
 | power, active (extracted) | ≤ 6 mW | 3.01 mW | convert, tt |
 | wake, pd falling to ready (extracted) | ≤ 5 µs | 2.794 µs at ss | wake, tt ss ff |
-| wake_cm, common mode at ready (extracted) | ≤ 20 mV | 0.70 mV at ff (0.38 tt, 0.58 ss) | wake, tt ss ff |
-| pd_current, ff, 85 °C, after a power-up with pd high (extracted) | ≤ 5 µA | 1.65 µA | pd_current, ff |
+| wake_cm, common mode at ready (extracted) | ≤ 20 mV | 0.89 mV at ff (0.29 tt, 0.57 ss) | wake, tt ss ff |
+| pd_current, ff, 85 °C, after a power-up with pd high (extracted) | ≤ 5 µA | 1.66 µA | pd_current, ff |
 | int1_noise at 20 kHz, chopping on, estimate from .noise (extracted) | ≤ 30 nV/√Hz | 27.77 at tt (20.35 ss, 26.38 ff) | int1_noise, trim codes 0 and 15 |
-| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias, with a servo in place of the DAC (extracted) | ≥ 46 dB | 78.83 dB at ss | int1_psrr, trim codes 0 and 15 |
+| int1_psrr at 100 kHz, 8 mismatch samples, fed from tatchop_bias, with a servo in place of the DAC (extracted) | ≥ 46 dB | 78.75 dB at ss | int1_psrr, trim codes 0 and 15 |
 | int1_pm, int1_cmfb_pm (extracted) | ≥ 45° | 62.1° (ff, −40 °C), 74.4° (ff, 85 °C) | stab_int1, −40 and 85 °C, codes 0 and 15 |
 | int2_pm, int2_cmfb_pm (schematic) | ≥ 45° | 45.9° (ff, −40 °C), 65.5° (ff, 85 °C) | stab_int2, −40 and 85 °C, codes 0 and 15 |
 | bias_start (schematic) | ≤ 1 µs | 0.117 µs at ss | bias_start |
 | ctrl_reset, unknown outputs | 0 | 0 | ctrl_reset (RTL in Icarus) |
-| low_rc_low_supply, ff, vdd = 1.62 V (project row, extracted) | ≥ 54 dB | 64.89 dB | convert, ff |
-| headroom, ss, vcmi = 0.55 V (project row, extracted) | ≥ 54 dB | 64.72 dB | convert, ss (the locked run) |
+| low_rc_low_supply, ff, vdd = 1.62 V (project row, extracted) | ≥ 54 dB | 68.15 dB | convert, ff |
+| headroom, ss, vcmi = 0.55 V (project row, extracted) | ≥ 54 dB | 59.55 dB | convert, ss (the locked run) |
 | int2_settle, int2's common mode within 20 mV (project row, extracted) | ≤ 2 µs | 0.973 µs at ss | wake, tt ss ff |
 | quant_threshold (project row, schematic) | ≤ 5 % | 1.89 % at tt | quant |
 | quant_decision, 2 mV at the comparator (project row, schematic) | ≤ 3 ns | 1.54 ns at ss | quant |
@@ -60,13 +60,13 @@ The first integrator is drawn (`layout/tatchop_int1.tcl`, 307 µm by 232 µm) an
 
 Each convert, headroom and low_rc_low_supply figure is one 960-code record. Records of the same circuit spread by several dB, as the ideal loop's 960-code windows do in record R1 of the design notes.
 
-That run exited 0 in 5213 s (86.9 minutes) with 162 tests passed, over the 80 minutes that the next work needs (design note 25). The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
+That run exited 0 in 1367 s (22.8 minutes) with 167 tests passed. The macro's configuration ended with lock PASS, spec OPEN (26 of 38 items passed, every failure on the pending list), faults PASS (2 of 2) and the last line SIGNOFF OPEN. The drawn first integrator alone (`signoff/tatchop_int1.toml`) has no DRC error in KLayout's kit deck or Magic's full rules, matches its schematic in LVS, gives int1_pm 62.1° at worst (ff, −40 °C) on signoff's own extraction and catches its layout fault, and its last line is SIGNOFF PASS.
 
-A clean-clone run of commit c46dbe7 later the same day, which leaves the extraction's shorted dummies out (design note 20), failed: its convert runs had not ended when their 100-minute time-out stopped them, on a machine that ran wake and pd_current 16 % slower than in the run above. Every other row was met in it, with int1_psrr at 78.75 dB, wake_cm at 0.89 mV and pd_current at 1.66 µA (extracted int1, the other blocks schematic). The convert bench's time-out is now 115 minutes, inside the CI's 120, and a whole CI takes 80 to more than 100 minutes on this machine, depending on its speed on the day (design note 25, record R7).
+The four convert runs took 21 to 22 minutes each in that run. With the same decks and simulator, the clean-clone runs of commits 7a002d4 and 559dbbc took 80 to 88 minutes for them, and those of commit c46dbe7 were stopped at their 100-minute time-out. The cause of that spread is not isolated (the machine's speed is suspected), and the convert bench's time-out is 115 minutes (design note 25, record R7).
 
 int1 takes a bias of 30 µA and ready rises four periods after the first decision, so that int1's second stage does not slew at ss and the reset's kick has passed when ready rises (design note 24). int2's virtual grounds are held above its pair's turn-on through WAKE (design note 23). The SNDR estimate removes the window-weighted mean before the Hann window, which took the convert figures from about 57 dB to 65 dB on the same codes (design note 22). The calibration settles on code 2 at tt, 0 at ss and 13 at ff. The extraction counts each MIM unit's metal4 over metal3 a second time, so C1 and its bank simulate about 4.4 % above their drawn value. That is a fault of the extraction, listed in `signoff/pending` with `make mim-check` as the check that stands in (design note 21). Crossed corners, the accuracy check of the long transients, the ideal loop's spread of 960-code windows, the CPU profile and the CI schedule are recorded in `doc/design_notes.rst`.
 
-The spectrum and noise plots (`doc/plots`) come from the CI run of commit 7a002d4, whose codes are the same, made by `doc/plots/make_plots.py`, and `make plots` makes them again from fresh runs with the layout picture.
+The spectrum and noise plots (`doc/plots`) come from the same CI run of commit 934f53a, made by `doc/plots/make_plots.py` from its convert and int1_noise folders at tt, and `make plots` makes them again from fresh runs with the layout picture.
 
 ![Output spectrum at tt](doc/plots/convert_spectrum_tt.png)
 
